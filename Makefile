@@ -4,21 +4,31 @@ KITS := sky130
 CONFIGS := signoff/primitives_sky130.toml
 SOURCES := $(wildcard kagen/*.py kagen/*/*.py) designs/primitives/testcells.py
 
+# kagen runs from this tree and is never installed, so a stale copy in site-packages can't shadow it
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 .PHONY: all primitives decks test unit signoff clean
 
 all: primitives
 
+# the packages that kagen and its tests import, installed only where missing
+build/.python: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet 'klayout>=0.28'
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	touch $@
+
 primitives: $(foreach kit,$(KITS),build/primitives/$(kit)/.built)
 
-build/primitives/%/.built: $(SOURCES)
+build/primitives/%/.built: $(SOURCES) build/.python
 	$(PYTHON) designs/primitives/testcells.py $* build/primitives/$*
 	touch $@
 
 # the primitive benches are generated from the test-cell schematics and committed
-decks:
+decks: build/.python
 	$(foreach kit,$(KITS),$(PYTHON) benches/primitives/make_decks.py $(kit);)
 
-unit:
+unit: build/.python
 	$(PYTHON) -m pytest -q
 
 signoff: all

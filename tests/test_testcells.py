@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import pathlib
 import subprocess
 import sys
@@ -37,8 +38,9 @@ def texts(path):
 
 
 def test_list_prints_every_cell(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.run([sys.executable, str(SCRIPT), "sky130", str(tmp_path), "--list"],
-                         capture_output=True, text=True, check=True)
+                         capture_output=True, text=True, check=True, env=environment)
     assert sorted(run.stdout.split()) == sorted(CELLS)
     assert not any(tmp_path.iterdir())
 

@@ -9,7 +9,7 @@ Every layout is drawn by kagen, the project's Python layout library on klayout.d
     make          # every layout into build/
     make test     # unit tests, then signoff run on every configuration, then the open items
 
-`make test` prints the time of each sign-off run and ends by printing signoff/pending, the list of every figure, row, cell, view and fault that is not met or not built yet.
+Nothing needs to be installed first. The Makefile runs kagen from the tree through PYTHONPATH, and installs klayout and pytest into the Python that it runs only when they are missing. `make test` prints the time of each sign-off run and ends by printing signoff/pending, the list of every figure, row, cell, view and fault that is not met or not built yet.
 
 ## Tools
 
@@ -20,7 +20,7 @@ Every layout is drawn by kagen, the project's Python layout library on klayout.d
 | Magic, Netgen | the extraction and the LVS comparison, run by signoff |
 | ngspice | every bench |
 | the sky130A and ihp-sg13g2 kits under PDK_ROOT | rules, device models, decks |
-| Python 3.10 or newer with pytest | kagen and its unit tests |
+| Python 3.11 or newer, with pytest | kagen and its unit tests |
 
 Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
@@ -34,8 +34,8 @@ LVS on both kits is the sign-off command's Magic extraction followed by a netgen
 | designs/primitives | the script that draws the primitive test cells of a kit |
 | benches/primitives | the primitive benches, generated from the test-cell schematics |
 | signoff/ | configurations, the locked limits copies, pending |
-| studies/ | the project's own studies outside sign-off, such as the clamp stack study |
+| studies/ | the project's own studies outside sign-off, such as the clamp stack study and the range of the MOS models |
 | tests/ | unit tests, and in tests/cases the test-cell schematics and other inputs the project writes |
 | doc/ | the reference manual and the design review table |
 
-CI runs .ci/run, which installs what it uses and calls `make test`.
+CI runs .ci/run, which installs make and then runs the two commands above.
