@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11) and every case of the second review of the plan (S1 to S4). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), and the findings from trying a fresh clone as a new user (U1 to U3). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -105,3 +105,34 @@ The second review of the plan found these cases by reading the plan and the spec
      - medium
      - The wordline drivers are gated by pre_n inside the ROM. The read cycle is stated with its phase order, shortest precharge, and shortest and longest evaluation.
      - Not covered yet, because the ROM is not built. The rom bench, run on the stated read cycle with wl held high through precharge, will cover it. The case stands in signoff/pending as rom_read_cycle.
+
+Findings from a fresh clone
+---------------------------
+
+These were found by running the README's commands on a fresh clone and by drawing sizes that no test used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - On a fresh clone with kagen not installed, ``make`` stops with ModuleNotFoundError for kagen, and ``make test`` has no pytest. Only .ci/run installed kagen, so CI passed while the README's own commands did not.
+     - high
+     - The Makefile puts the tree on PYTHONPATH, so kagen is never installed, and installs klayout and pytest only where they are missing. .ci/run installs make and then runs ``make`` and ``make test``, nothing else.
+     - .ci/run on a clean clone with an empty HOME, on a machine where neither kagen nor pytest was installed.
+   * - U2
+     - signoff/pending named no row for the primitives that are not built yet (pair, mirror, quad, high-resistance poly string, MIM array, vertical PNP) on either kit.
+     - medium
+     - One row for each, primitive:KIT:KIND, to be removed when that primitive's cells are in its kit's configuration.
+     - tests/test_pending.py fails when a primitive is neither in its kit's configuration nor on the list, or is on both.
+   * - U3
+     - ``mos`` drew a one-metre finger without complaint, and a finger longer than the model bins of the kit reach gives no simulation. Inside the bins, the SKY130 models also fail ngspice's parameter check at the long end for narrow fingers (for example Pclm below zero for pfet_01v8 at ss), so the bins alone overstate what can be simulated.
+     - medium
+     - Each device recipe holds the least and largest finger w and l that the kit's models simulate at tt, ss and ff, found by studies/model_range, and ``mos`` refuses a size past them with an error that names the parameter, the value and the model's range.
+     - tests/test_mos.py (a value one grid step past each largest size, and the largest itself), and tests/test_model_range.py, which holds the kit table to the study and the study to the model bins, and runs ngspice one grid step on either side of each largest size.
+

@@ -24,19 +24,66 @@ Each kit is one module in kagen/kits. It holds the GDS layers, the text and pin 
    * - device
      - least w (um)
      - least l (um)
+     - largest w and l (um)
      - layers added to diffusion, poly and implant
-   * - nfet_01v8, pfet_01v8
+   * - nfet_01v8
      - 0.42 (difftap.2)
      - 0.15 (poly.1a)
-     - nwell for the pfet
-   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 1010, 18.8
+     -
+   * - pfet_01v8
+     - 0.42 (difftap.2)
+     - 0.15 (poly.1a)
+     - 1010, 6.19
+     - nwell
+   * - nfet_g5v0d10v5
      - 0.42 (difftap.2)
      - 0.50 (hvpoly.13)
-     - hvi, hvntm over the n diffusion, nwell for the pfet
+     - 1010, 20.2
+     - hvi, hvntm over the n diffusion
+   * - pfet_g5v0d10v5
+     - 0.42 (difftap.2)
+     - 0.50 (hvpoly.13)
+     - 1010, 20.2
+     - nwell, hvi
    * - nfet_05v0_nvt
      - 0.42 (difftap.2)
      - 0.90 (the model's shortest bin)
+     - 101, 24.985
      - hvi, hvntm, and lvtn over the gates
+
+Model range
+~~~~~~~~~~~
+
+A recipe also holds the least and largest finger w and l that the kit's models simulate, and ``mos`` refuses a finger past them. The model bins alone are not enough. ngspice refuses a size outside every bin, but inside the bins some SKY130 models fail its parameter check at the long end (Pclm or pdits below zero), mostly for narrow fingers. The largest w is where the bins end. The largest l is the longest at which every width simulates at tt, ss and ff, so a longer gate that one width would still simulate is refused too.
+
+studies/model_range finds these sizes. ``make -C studies/model_range JOBS=4`` writes build/studies/model_range/sky130.csv and compares it with the committed studies/model_range/sky130.csv. It reads every bin of a model from the kit's model file, checks that the bins leave no hole, runs each bin at its four corners and one grid step inside them at each process and 27 C, and bisects the length of each failing bin at its narrow and wide ends. Each binned parameter is bilinear in 1/L and 1/W, so its sign over a bin is settled at the bin's corners. The run of 2026-12-22 gave the table above, with the limits set by these cases:
+
+.. list-table:: Largest simulated length, from ``make -C studies/model_range`` on 2026-12-22
+   :header-rows: 1
+
+   * - device
+     - bins end at l (um)
+     - largest l (um)
+     - set by
+   * - nfet_01v8
+     - 20.2
+     - 18.8
+     - w = 0.42 um at ss, Pclm below zero
+   * - pfet_01v8
+     - 20.2
+     - 6.19
+     - w = 0.55 um at ff, Pclm below zero
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 20.2
+     - 20.2
+     - the bins
+   * - nfet_05v0_nvt
+     - 25.25
+     - 24.985
+     - w = 0.42 um at ss, pdits below zero
+
+tests/test_model_range.py holds the kit table to the committed study and the study to the bins in the kit's model file, and runs ngspice on either side of each largest size. The largest size simulates (the largest l at -40, 27 and 85 C) and one grid step more does not.
 
 Primitives
 ----------
@@ -47,7 +94,7 @@ Primitives
 
 ``guard_ring(kit, layout, box, inner_width, outer_width, thick=True)`` draws a P+ tap ring (port vss) around the box and an N-well ring with an N+ tap ring inside it (port vdd) around that, both contacted up to met1. The clearances come from the kit: the opening leaves room for an N-well or a p-tap ring of an enclosed device (hvdifftap.20, nsd.2), and a thick ring keeps its own well 2 um from any enclosed well (hvnwell.8). A thick ring lays hvi over the whole box, so it must enclose thick-oxide devices only.
 
-kagen refuses, with a KagenError naming the parameter, the value and the rule, a width or length under the device minimum, fingers below one, an unknown device or conductor, a size off the grid, a stack too small for one cut or under a metal's width or area, ring widths under the least, and a kit that kagen does not have.
+kagen refuses, with a KagenError naming the parameter, the value and the rule, a width or length under the device minimum, a width or length past the model's range (the error names the range in place of a rule), fingers below one, an unknown device or conductor, a size off the grid, a stack too small for one cut or under a metal's width or area, ring widths under the least, and a kit that kagen does not have.
 
 Test cells
 ----------

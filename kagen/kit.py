@@ -33,6 +33,8 @@ class Device:
     polarity: str
     w_min: Rule
     l_min: Rule
+    w_model: tuple
+    l_model: tuple
     thick: bool = False
     native: bool = False
 

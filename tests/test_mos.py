@@ -15,6 +15,15 @@ LIMITS = {
     "nfet_05v0_nvt": (0.42, 0.90, "model bin of nfet_05v0_nvt"),
 }
 
+# device: largest w and l that the model simulates, the model
+LARGEST = {
+    "nfet_01v8": (1010.0, 18.8, "sky130_fd_pr__nfet_01v8"),
+    "pfet_01v8": (1010.0, 6.19, "sky130_fd_pr__pfet_01v8"),
+    "nfet_g5v0d10v5": (1010.0, 20.2, "sky130_fd_pr__nfet_g5v0d10v5"),
+    "pfet_g5v0d10v5": (1010.0, 20.2, "sky130_fd_pr__pfet_g5v0d10v5"),
+    "nfet_05v0_nvt": (101.0, 24.985, "sky130_fd_pr__nfet_05v0_nvt"),
+}
+
 # device: marker layers it carries
 MARKERS = {
     "nfet_01v8": set(),
@@ -55,6 +64,41 @@ def test_l_under_least_is_refused(kit, layout, device):
     short = round(l - 0.005, 3)
     with pytest.raises(KagenError, match=rf"l = {short} um is under the minimum {l} um of {device} \(rule {rule}\)"):
         mos(kit, layout, device, w, short)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_largest_w_draws(kit, layout, device):
+    w = LARGEST[device][0]
+    assert mos(kit, layout, device, w, LIMITS[device][1]).info["w"] == w
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_largest_l_draws(kit, layout, device):
+    l = LARGEST[device][1]
+    assert mos(kit, layout, device, LIMITS[device][0], l).info["l"] == l
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_w_over_largest_is_refused(kit, layout, device):
+    w, l, model = LARGEST[device]
+    wide = round(w + 0.005, 3)
+    with pytest.raises(KagenError, match=rf"w = {wide} um is over the largest {w} um of {device} "
+                                         rf"\(model {model} simulates w from 0\.42 to {w} um\)"):
+        mos(kit, layout, device, wide, LIMITS[device][1])
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_l_over_largest_is_refused(kit, layout, device):
+    w, l, model = LARGEST[device]
+    long = round(l + 0.005, 3)
+    with pytest.raises(KagenError, match=rf"l = {long} um is over the largest {l} um of {device} "
+                                         rf"\(model {model} simulates l from {LIMITS[device][1]} to {l} um\)"):
+        mos(kit, layout, device, LIMITS[device][0], long)
+
+
+def test_metre_finger_is_refused(kit, layout):
+    with pytest.raises(KagenError, match=r"w = 1000000\.0 um is over the largest"):
+        mos(kit, layout, "nfet_01v8", 1e6, 0.15)
 
 
 def test_zero_w_is_refused(kit, layout):

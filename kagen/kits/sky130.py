@@ -166,19 +166,23 @@ CUTS = [
         ohms={"met4": 0.38}),
 ]
 
+# the model columns are the least and largest finger w and l that the kit's models simulate at tt, ss and ff,
+# from studies/model_range (the bins reach further, but some of them fail ngspice's parameter check)
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n",
-                        RULES["diff.gate_width"], RULES["poly.width"]),
+                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 18.8)),
     "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p",
-                        RULES["diff.gate_width"], RULES["poly.width"]),
+                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 6.19)),
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", "n",
-                             RULES["diff.gate_width"], RULES["poly.hv_length"], thick=True),
+                             RULES["diff.gate_width"], RULES["poly.hv_length"], (0.42, 1010.0), (0.5, 20.2),
+                             thick=True),
     "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "p",
-                             RULES["diff.gate_width"], RULES["poly.hv_length"], thick=True),
+                             RULES["diff.gate_width"], RULES["poly.hv_length"], (0.42, 1010.0), (0.5, 20.2),
+                             thick=True),
     # the model's shortest bin is 0.9 um
     "nfet_05v0_nvt": Device("nfet_05v0_nvt", "sky130_fd_pr__nfet_05v0_nvt", "n",
-                            RULES["diff.gate_width"], Rule(0.90, "model bin of nfet_05v0_nvt"),
-                            thick=True, native=True),
+                            RULES["diff.gate_width"], Rule(0.90, "model bin of nfet_05v0_nvt"), (0.42, 101.0),
+                            (0.9, 24.985), thick=True, native=True),
 }
 
 KIT = Kit(

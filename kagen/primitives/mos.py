@@ -11,12 +11,17 @@ from kagen.shapes import new_block
 GATES = ("top", "bottom", "both")
 
 
-def check_size(kit, device, parameter, value, least):
+def check_size(kit, recipe, parameter, value):
+    least = getattr(recipe, f"{parameter}_min")
+    model_least, model_largest = getattr(recipe, f"{parameter}_model")
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise KagenError(f"mos: {parameter} = {value!r} is not a finite number")
     if to_nm(value) < to_nm(least.value) or value <= 0:
         raise KagenError(f"mos: {parameter} = {value} um is under the minimum {least.value} um "
-                         f"of {device} (rule {least.name})")
+                         f"of {recipe.name} (rule {least.name})")
+    if to_nm(value) > to_nm(model_largest):
+        raise KagenError(f"mos: {parameter} = {value} um is over the largest {model_largest} um of {recipe.name} "
+                         f"(model {recipe.model} simulates {parameter} from {model_least} to {model_largest} um)")
     return kit.on_grid(parameter, value)
 
 
@@ -28,8 +33,8 @@ def mos(kit, layout, device, w, l, fingers=1, gate="top", name=None):
         raise KagenError(f"mos: fingers = {fingers!r} must be a whole number of at least 1")
     if gate not in GATES:
         raise KagenError(f"mos: gate = {gate!r} must be one of {', '.join(GATES)}")
-    width = check_size(kit, device, "w", w, recipe.w_min)
-    length = check_size(kit, device, "l", l, recipe.l_min)
+    width = check_size(kit, recipe, "w", w)
+    length = check_size(kit, recipe, "l", l)
     grid = round(kit.grid * 1000)
     thick = recipe.thick
 
