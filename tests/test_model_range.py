@@ -100,6 +100,14 @@ def test_threshold_just_past_a_grid_step(monkeypatch):
     assert fake_study(monkeypatch, {(420, "tt"): 12003})["l_largest"] == 12000
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_and_longest_bins_win(monkeypatch, order):
+    boxes = [(150, 1000, 420, 5000), (150, 1000, 5000, 100000), (1000, 20000, 420, 100000)][::order]
+    monkeypatch.setattr(model_range, "bins", lambda path, model: boxes)
+    result = fake_study(monkeypatch, {})
+    assert (result["w_least"], result["w_largest"], result["l_least"], result["l_bins"]) == (420, 100000, 150, 20000)
+
+
 def test_no_failure_keeps_the_bins(monkeypatch):
     result = fake_study(monkeypatch, {})
     assert (result["l_largest"], result["limit"]) == (20000, "every bin simulates at every process")
