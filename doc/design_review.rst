@@ -131,7 +131,7 @@ These were found by running the README's commands on a fresh clone and by drawin
      - One row for each, primitive:KIT:KIND, to be removed when that primitive's cells are in its kit's configuration.
      - tests/test_pending.py fails when a primitive is neither in its kit's configuration nor on the list, or is on both.
    * - U3
-     - ``mos`` drew a one-metre finger without complaint, and a finger longer than the model bins of the kit reach gives no simulation. Inside the bins, the SKY130 models also fail ngspice's parameter check at the long end for narrow fingers (for example Pclm below zero for pfet_01v8 at ss), so the bins alone overstate what can be simulated.
+     - ``mos`` drew a one-metre finger without complaint, and a finger longer than the model bins of the kit reach gives no simulation. Inside the bins, the SKY130 models also fail ngspice's parameter check at the long end for narrow fingers (for example Pclm below zero for pfet_01v8 at w = 0.55 um and ff, past l = 6.19 um), so the bins alone overstate what can be simulated.
      - medium
      - Each device recipe holds the least and largest finger w and l that the kit's models simulate at tt, ss and ff, found by studies/model_range, and ``mos`` refuses a size past them with an error that names the parameter, the value and the model's range.
      - tests/test_mos.py (a value one grid step past each largest size, and the largest itself), and tests/test_model_range.py, which holds the kit table to the study and the study to the model bins, and runs ngspice one grid step on either side of each largest size.
