@@ -16,7 +16,8 @@ class Rule:
 
 @dataclass
 class Cut:
-    """a contact or via level: enclosures are (all round, one direction) rule keys"""
+    """a contact or via level: enclosures are (all round, one direction) rule keys;
+    array is (count, rule key) of the wider space in an array of more than count rows and columns"""
     layer: str
     top: str
     size: str
@@ -24,6 +25,7 @@ class Cut:
     below: dict
     above: tuple
     ohms: dict
+    array: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -37,6 +39,8 @@ class Device:
     l_model: tuple
     thick: bool = False
     native: bool = False
+    role: str = ""
+    markers: tuple = ()
 
 
 @dataclass
@@ -49,11 +53,15 @@ class Kit:
     cuts: list
     metals: list
     devices: dict
+    route: str
+    roles: dict
+    aliases: dict
     extra: dict = field(default_factory=dict)
 
     def rule(self, key):
+        conductor, dot, rest = key.partition(".")
         try:
-            return self.rules[key]
+            return self.rules[self.conductor(conductor) + dot + rest]
         except KeyError:
             raise KagenError(f"kit {self.name} has no rule {key!r}") from None
 
@@ -65,18 +73,31 @@ class Kit:
 
     def layer(self, key):
         try:
-            return self.layers[key]
+            return self.layers[self.aliases.get(key, key)]
         except KeyError:
             raise KagenError(f"kit {self.name} has no layer {key!r}") from None
 
+    def role(self, key):
+        """the layer that plays a role (pimplant, nimplant, thick), None where the kit needs none"""
+        return self.roles.get(key)
+
+    def conductor(self, name):
+        """the kit's own name of a conductor, given it or a name that both kits share (m1 to m5, top)"""
+        return self.aliases.get(name, name)
+
     def device(self, name):
+        for recipe in self.devices.values():
+            if recipe.role and recipe.role == name:
+                return recipe
         try:
             return self.devices[name]
         except KeyError:
-            known = ", ".join(sorted(self.devices))
-            raise KagenError(f"device = {name!r} is not a device of kit {self.name} (known: {known})") from None
+            known = ", ".join(sorted(self.devices) + sorted(r.role for r in self.devices.values() if r.role))
+            raise KagenError(f"device = {name!r} is not a device of kit {self.name} "
+                             f"(rule: the kit table lists its devices; known: {known})") from None
 
     def cut_above(self, conductor):
+        conductor = self.conductor(conductor)
         for cut in self.cuts:
             if conductor in cut.below:
                 return cut

@@ -51,6 +51,7 @@ class Block:
         self.region(layer, db.Region(outer) - db.Region(inner))
 
     def port(self, name, layer, box):
+        layer = self.kit.conductor(layer)
         if layer not in self.kit.labels:
             raise KagenError(f"port {name} of {self.cell.name} is on {layer}, which carries no label")
         self.ports.append(Port(name, layer, box))
@@ -68,7 +69,10 @@ class Block:
 
     def pin(self, port, name=None):
         """label a port in this cell, text and pin shape on the port's metal"""
-        text, pin = self.kit.labels[port.layer]
+        layer = self.kit.conductor(port.layer)
+        if layer not in self.kit.labels:
+            raise KagenError(f"port {port.name} of {self.cell.name} is on {layer}, which carries no label")
+        text, pin = self.kit.labels[layer]
         name = name or port.name
         box = port.box
         self.cell.shapes(self.layout.layer(*pin)).insert(box)

@@ -89,3 +89,10 @@ def test_empty_box_is_refused(kit, layout):
 def test_short_box_is_refused(kit, layout):
     with pytest.raises(KagenError, match=r"box = \(0, 0, 2\) must be left, bottom, right, top"):
         guard_ring(kit, layout, (0, 0, 2))
+
+
+def test_wide_ring_keeps_the_wide_metal_space(kit, layout):
+    # met1 wider than 3 um keeps 0.28 um from other met1 (m1.3ab)
+    ring = guard_ring(kit, layout, (0, 0, 12, 12), inner_width=3.5, thick=False)
+    metal = drawn(ring, "met1")
+    assert metal.space_check(kit.nm("met1.wide_space")).is_empty()

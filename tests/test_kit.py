@@ -21,7 +21,7 @@ def test_kit_name_must_be_a_name():
 
 
 def test_unknown_device_is_refused(kit):
-    with pytest.raises(KagenError, match=r"device = 'nfet_1v8' is not a device of kit sky130 \(known: .*nfet_01v8"):
+    with pytest.raises(KagenError, match=r"device = 'nfet_1v8' is not a device of kit sky130 \(rule: the kit table lists its devices; known: .*nfet_01v8"):
         kit.device("nfet_1v8")
 
 

@@ -3,6 +3,7 @@ import pytest
 
 from kagen import KagenError
 from kagen.primitives import mos
+from kagen.primitives.mos import farthest
 
 DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt"]
 
@@ -83,7 +84,7 @@ def test_w_over_largest_is_refused(kit, layout, device):
     w, l, model = LARGEST[device]
     wide = round(w + 0.005, 3)
     with pytest.raises(KagenError, match=rf"w = {wide} um is over the largest {w} um of {device} "
-                                         rf"\(model {model} simulates w from 0\.42 to {w} um\)"):
+                                         rf"\(model {model} covers w from 0\.42 to {w} um\)"):
         mos(kit, layout, device, wide, LIMITS[device][1])
 
 
@@ -92,7 +93,7 @@ def test_l_over_largest_is_refused(kit, layout, device):
     w, l, model = LARGEST[device]
     long = round(l + 0.005, 3)
     with pytest.raises(KagenError, match=rf"l = {long} um is over the largest {l} um of {device} "
-                                         rf"\(model {model} simulates l from {LIMITS[device][1]} to {l} um\)"):
+                                         rf"\(model {model} covers l from {LIMITS[device][1]} to {l} um\)"):
         mos(kit, layout, device, LIMITS[device][0], long)
 
 
@@ -136,7 +137,7 @@ def test_one_finger_draws(kit, layout):
 
 @pytest.mark.parametrize("fingers", [0, -1, 1.5])
 def test_bad_fingers_are_refused(kit, layout, fingers):
-    with pytest.raises(KagenError, match=rf"fingers = {fingers} must be a whole number of at least 1"):
+    with pytest.raises(KagenError, match=rf"fingers = {fingers} must be a whole number of at least 1 \(rule: a MOS has a gate\)"):
         mos(kit, layout, "nfet_01v8", 0.42, 0.15, fingers=fingers)
 
 
@@ -205,3 +206,25 @@ def test_lvtn_covers_gates(kit, layout):
     block = mos(kit, layout, "nfet_05v0_nvt", 1.0, 0.9, fingers=2)
     gates = drawn(block, "diff") & drawn(block, "poly")
     assert (gates - drawn(block, "lvtn")).is_empty()
+
+
+# latch-up
+
+def test_sources_just_within_tap_reach_draw(kit, layout):
+    mos(kit, layout, "nfet_01v8", 28.15, 0.15, fingers=100)
+
+
+def test_sources_past_tap_reach_are_refused(kit, layout):
+    with pytest.raises(KagenError, match=r"w = 28\.2 um, l = 0\.15 um and fingers = 100 put a source or drain "
+                                         r"15\.035 um from the body ring, over 15\.0 um \(rule LU\.2\)"):
+        mos(kit, layout, "nfet_01v8", 28.2, 0.15, fingers=100)
+
+
+def test_long_gate_keeps_sources_at_the_ring(kit, layout):
+    # the channel under a long gate is no source or drain, so a wide single finger stays legal
+    mos(kit, layout, "nfet_g5v0d10v5", 100.0, 20.0)
+
+
+@pytest.mark.parametrize("start, end, expected", [(0, 10, 10), (40, 60, 50), (80, 90, 20), (5, 15, 15)])
+def test_farthest_point_from_two_sides(start, end, expected):
+    assert farthest(0, 100, start, end) == expected

@@ -60,17 +60,17 @@ def test_one_cut_draws(kit, layout):
 
 
 def test_no_room_for_a_cut_is_refused(kit, layout):
-    with pytest.raises(KagenError, match=r"size 0\.315 x 0\.315 um holds no via cut .*\(rule via\.1a\)"):
+    with pytest.raises(KagenError, match=r"width = 0\.315 um, height = 0\.315 um holds no via cut .*\(rule via\.1a\)"):
         via_stack(kit, layout, "met1", "met2", 0.315)
 
 
 def test_under_metal_width_is_refused(kit, layout):
-    with pytest.raises(KagenError, match=r"size 1\.595 x 4\.0 um is under the met5 width 1\.6 um \(rule m5\.1\)"):
+    with pytest.raises(KagenError, match=r"width = 1\.595 um, height = 4\.0 um is under the met5 width 1\.6 um \(rule m5\.1\)"):
         via_stack(kit, layout, "met4", "met5", 1.595, 4.0)
 
 
 def test_under_metal_area_is_refused(kit, layout):
-    with pytest.raises(KagenError, match=r"area 3\.9800 um2 is under the met5 area 4\.0 um2 \(rule m5\.4\)"):
+    with pytest.raises(KagenError, match=r"area of 3\.9800 um2, under the met5 area 4\.0 um2 \(rule m5\.4\)"):
         via_stack(kit, layout, "met4", "met5", 1.995)
 
 

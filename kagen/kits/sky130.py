@@ -90,6 +90,8 @@ RULES = {name: Rule(value, rule) for name, (value, rule) in {
     "met1.width": (0.14, "m1.1"),
     "met1.space": (0.14, "m1.2"),
     "met1.area": (0.083, "m1.6"),
+    "met1.wide_width": (3.0, "m1.3ab"),
+    "met1.wide_space": (0.28, "m1.3ab"),
     "via.size": (0.15, "via.1a"),
     "via.space": (0.17, "via.2"),
     "met1.via_enclosure": (0.055, "via.4a"),
@@ -125,9 +127,11 @@ RULES = {name: Rule(value, rule) for name, (value, rule) in {
     "implant.width": (0.38, "nsd.1"),
     "implant.space": (0.38, "nsd.2"),
     "implant.diff_enclosure": (0.125, "nsd.5a"),
+    "implant.tap_enclosure": (0.125, "nsd.5a"),
+    "implant.other_diff_space": (0.125, "nsd.5a"),
     "hvi.width": (0.60, "hvi.1"),
     "hvi.space": (0.70, "hvi.2a"),
-    "hvi.diff_enclosure": (0.18, "hvdifftap.22"),
+    "thick.diff_enclosure": (0.18, "hvdifftap.22"),
     "hvntm.width": (0.70, "hvntm.1"),
     "hvntm.space": (0.70, "hvntm.2"),
     "hvntm.ndiff_enclosure": (0.185, "hvntm.3"),
@@ -166,23 +170,27 @@ CUTS = [
         ohms={"met4": 0.38}),
 ]
 
+# markers: layer, enclosure rule, and what it encloses
+HVNTM = ("hvntm", "hvntm.ndiff_enclosure", "diff")
+LVTN = ("lvtn", "lvtn.gate_enclosure", "gates")
+
 # the model columns are the least and largest finger w and l that the kit's models simulate at tt, ss and ff,
 # from studies/model_range (the bins reach further, but some of them fail ngspice's parameter check)
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n",
-                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 18.8)),
+                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 18.8), role="thin_n"),
     "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p",
-                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 6.19)),
+                        RULES["diff.gate_width"], RULES["poly.width"], (0.42, 1010.0), (0.15, 6.19), role="thin_p"),
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", "n",
                              RULES["diff.gate_width"], RULES["poly.hv_length"], (0.42, 1010.0), (0.5, 20.2),
-                             thick=True),
+                             thick=True, role="thick_n", markers=(HVNTM,)),
     "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "p",
                              RULES["diff.gate_width"], RULES["poly.hv_length"], (0.42, 1010.0), (0.5, 20.2),
-                             thick=True),
+                             thick=True, role="thick_p"),
     # the model's shortest bin is 0.9 um
     "nfet_05v0_nvt": Device("nfet_05v0_nvt", "sky130_fd_pr__nfet_05v0_nvt", "n",
                             RULES["diff.gate_width"], Rule(0.90, "model bin of nfet_05v0_nvt"), (0.42, 101.0),
-                            (0.9, 24.985), thick=True, native=True),
+                            (0.9, 24.985), thick=True, native=True, role="native_n", markers=(HVNTM, LVTN)),
 }
 
 KIT = Kit(
@@ -194,5 +202,8 @@ KIT = Kit(
     cuts=CUTS,
     metals=["li", "met1", "met2", "met3", "met4", "met5"],
     devices=DEVICES,
+    route="met1",
+    roles={"pimplant": "psdm", "nimplant": "nsdm", "thick": "hvi"},
+    aliases={"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5", "top": "met5"},
     extra={"grid_rule": "x.1b"},
 )

@@ -9,6 +9,7 @@ BASE = ("diff", "tap", "poly")
 def levels(kit, bottom, top):
     """the conductors and cuts from bottom to top, bottom first"""
     names = ["diff", "tap", "poly"] + kit.metals
+    bottom, top = kit.conductor(bottom), kit.conductor(top)
     for parameter, value in (("bottom", bottom), ("top", top)):
         if value not in names:
             raise KagenError(f"via_stack: {parameter} = {value!r} is not a conductor of kit {kit.name} "
@@ -40,16 +41,21 @@ def cut_array(kit, cut, box, enclose, enclose_y=None):
     grid = round(kit.grid * 1000)
     nx = (box.width() - 2 * enclose + space) // (size + space)
     ny = (box.height() - 2 * enclose_y + space) // (size + space)
+    space_x = space
+    if cut.array and nx > cut.array[0] and ny > cut.array[0]:
+        # a large array needs the wider space in one direction
+        space_x = kit.nm(cut.array[1])
+        nx = (box.width() - 2 * enclose + space_x) // (size + space_x)
     if nx < 1 or ny < 1:
         return []
-    used_x = nx * size + (nx - 1) * space
+    used_x = nx * size + (nx - 1) * space_x
     used_y = ny * size + (ny - 1) * space
     x0 = box.left + snap_down((box.width() - used_x) // 2, grid)
     y0 = box.bottom + snap_down((box.height() - used_y) // 2, grid)
     boxes = []
     for i in range(nx):
         for j in range(ny):
-            x = x0 + i * (size + space)
+            x = x0 + i * (size + space_x)
             y = y0 + j * (size + space)
             boxes.append(db.Box(x, y, x + size, y + size))
     return boxes
@@ -84,11 +90,12 @@ def draw_stack(block, bottom, top, box):
             width = kit.nm(f"{conductor}.width")
             if min(box.width(), box.height()) < width:
                 rule = kit.rule(f"{conductor}.width")
-                raise KagenError(f"via_stack: size {box.width() / 1000} x {box.height() / 1000} um is under the "
-                                 f"{conductor} width {rule.value} um (rule {rule.name})")
+                raise KagenError(f"via_stack: width = {box.width() / 1000} um, height = {box.height() / 1000} um "
+                                 f"is under the {conductor} width {rule.value} um (rule {rule.name})")
             area = kit.rules.get(f"{conductor}.area")
             if area and box.width() * box.height() / 1e6 < area.value - 1e-9:
-                raise KagenError(f"via_stack: area {box.width() * box.height() / 1e6:.4f} um2 is under the "
+                raise KagenError(f"via_stack: width = {box.width() / 1000} um, height = {box.height() / 1000} um "
+                                 f"give an area of {box.width() * box.height() / 1e6:.4f} um2, under the "
                                  f"{conductor} area {area.value} um2 (rule {area.name})")
         block.box(conductor, box.left, box.bottom, box.right, box.top)
     for below, cut in zip(chain, cuts):
@@ -96,7 +103,7 @@ def draw_stack(block, bottom, top, box):
         boxes = cut_array(kit, cut, box, enclose)
         if not boxes:
             rule = kit.rule(cut.size)
-            raise KagenError(f"via_stack: size {box.width() / 1000} x {box.height() / 1000} um holds no {cut.layer} "
+            raise KagenError(f"via_stack: width = {box.width() / 1000} um, height = {box.height() / 1000} um holds no {cut.layer} "
                              f"cut of {rule.value} um with {enclose / 1000} um enclosure (rule {rule.name})")
         for cut_box in boxes:
             block.box(cut.layer, cut_box.left, cut_box.bottom, cut_box.right, cut_box.top)
@@ -121,6 +128,7 @@ def via_stack(kit, layout, bottom, top, width, height=None, name=None):
     h = kit.on_grid("height", height)
     if w <= 0 or h <= 0:
         raise KagenError(f"via_stack: width = {width}, height = {height} must be positive")
+    bottom, top = kit.conductor(bottom), kit.conductor(top)
     name = name or f"via_{bottom}_{top}_{w}x{h}"
     block = new_block(kit, layout, name)
     box = db.Box(0, 0, w, h)
