@@ -1,4 +1,5 @@
-# the largest finger sizes that the kit's MOS models simulate; the result is committed beside this file
+# the finger sizes that the kit's MOS models simulate, for KIT=sky130 or KIT=sg13g2
+# the result is generated into OUT and compared with the copy committed beside this file
 KIT ?= sky130
 JOBS ?= 1
 OUT ?= ../../build/studies/model_range

@@ -11,12 +11,18 @@ import tempfile
 GRID_NM = 5
 PROCESSES = ("tt", "ss", "ff")
 
-# per kit: the model library, its section per process, the file that holds the bins, the devices
+SG13G2 = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"
+
+# per kit: the model libraries and their section per process, the files that hold the models, the devices
 KITS = {
     "sky130": {
-        "library": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        "libraries": ["$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"],
+        "section": "{}",
         "bins": "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice",
         "header": [".option scale=1e-6"],
+        "unit": "",
+        "parameters": "",
+        "osdi": [],
         "devices": {
             "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
             "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p"),
@@ -24,6 +30,31 @@ KITS = {
             "pfet_g5v0d10v5": ("sky130_fd_pr__pfet_g5v0d10v5", "p"),
             "nfet_05v0_nvt": ("sky130_fd_pr__nfet_05v0_nvt", "n"),
         },
+    },
+    # PSP models without bins, swept over a fixed ladder of sizes
+    "sg13g2": {
+        "libraries": [f"{SG13G2}/models/cornerMOSlv.lib", f"{SG13G2}/models/cornerMOShv.lib"],
+        "section": "mos_{}",
+        "models": [f"{SG13G2}/models/sg13g2_moslv_mod.lib", f"{SG13G2}/models/sg13g2_moshv_mod.lib"],
+        "header": [],
+        "unit": "u",
+        "parameters": " ng=1",
+        "osdi": [f"{SG13G2}/osdi/psp103.osdi", f"{SG13G2}/osdi/psp103_nqs.osdi"],
+        "devices": {
+            "sg13_lv_nmos": ("sg13_lv_nmos", "n"),
+            "sg13_lv_pmos": ("sg13_lv_pmos", "p"),
+            "sg13_hv_nmos": ("sg13_hv_nmos", "n"),
+            "sg13_hv_pmos": ("sg13_hv_pmos", "p"),
+        },
+        # the layout's least finger w and l, in nm
+        "least": {
+            "sg13_lv_nmos": (300, 130),
+            "sg13_lv_pmos": (300, 130),
+            "sg13_hv_nmos": (300, 450),
+            "sg13_hv_pmos": (300, 400),
+        },
+        # the widest and longest fingers of the designs, the end of the sweep
+        "largest": (100000, 50000),
     },
 }
 
@@ -75,12 +106,14 @@ def holes(boxes):
 def deck(kit, model, polarity, process, sizes, temperature=27):
     table = kit_table(kit)
     drive = "1" if polarity == "n" else "-1"
+    unit = table["unit"]
     lines = [f"* model range probe of {model}",
-             f".lib {os.path.expandvars(table['library'])} {process}", *table["header"], f".temp {temperature}",
-             f"vd d 0 {drive}", f"vg g 0 {drive}"]
+             *(f".lib {os.path.expandvars(path)} {table['section'].format(process)}" for path in table["libraries"]),
+             *table["header"], f".temp {temperature}", f"vd d 0 {drive}", f"vg g 0 {drive}"]
     for index, (w, l) in enumerate(sizes):
-        lines.append(f"xm{index} d g 0 0 {model} w={w / 1000:.3f} l={l / 1000:.3f}")
-    lines += [".control", "op", "print i(vd)", ".endc", ".end", ""]
+        lines.append(f"xm{index} d g 0 0 {model} w={w / 1000:.3f}{unit} l={l / 1000:.3f}{unit}{table['parameters']}")
+    lines += [".control", *(f"pre_osdi {os.path.expandvars(path)}" for path in table["osdi"]),
+              "op", "print i(vd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -97,10 +130,32 @@ def simulate(kit, model, polarity, process, sizes, temperature=27):
     lines = run.stdout.splitlines()
     if any(re.match(r"\s*i\(vd\)\s*=\s*[-+0-9.eE]+\s*$", line) for line in lines):
         return True, ""
-    said = [line.strip() for line in lines if re.search(r"Fatal:|could not find a valid modelname", line)]
+    # the parameter check of a built-in model, and of an OSDI one
+    said = [line.strip() for line in lines
+            if re.search(r"Fatal:|could not find a valid modelname|Parameter \w+ is out of bounds", line)]
     if not said:
         raise StudyError(f"ngspice neither simulated nor refused {model} at {process}:\n{run.stdout[-2000:]}")
     return False, said[0]
+
+
+def runner(pool):
+    """simulate, through the pool when there is one"""
+    if pool is None:
+        return lambda *task: simulate(*task)
+    return lambda *task: pool.submit(simulate, *task).result()
+
+
+def longest(run, kit, model, polarity, process, w, good, bad):
+    """the longest l on the grid between a simulating and a failing one that simulates, and the next one"""
+    while bad - good > GRID_NM:
+        middle = (good + bad) // 2 // GRID_NM * GRID_NM
+        if middle <= good:
+            middle = good + GRID_NM
+        if run(kit, model, polarity, process, [(w, middle)])[0]:
+            good = middle
+        else:
+            bad = middle
+    return good, bad
 
 
 def corners_of(boxes, least_w, least_l):
@@ -127,6 +182,7 @@ def study(kit, device, least_w, least_l, pool=None):
     failing = []
     runs = (pool.map if pool else map)(lambda task: simulate(kit, model, polarity, task[0],
                                                              corners_of([task[1]], least_w, least_l)), tasks)
+    run = runner(pool)
     for (process, box), (passed, said) in zip(tasks, runs):
         if not passed:
             failing.append((process, box, said))
@@ -137,24 +193,116 @@ def study(kit, device, least_w, least_l, pool=None):
         short = max(lmin + GRID_NM, least_l)
         for w in (max(wmin, least_w), wmax):
             top = min(lmax, l_max)
-            if top < short or simulate(kit, model, polarity, process, [(w, top)])[0]:
+            if top < short or run(kit, model, polarity, process, [(w, top)])[0]:
                 continue
-            if not simulate(kit, model, polarity, process, [(w, short)])[0]:
+            if not run(kit, model, polarity, process, [(w, short)])[0]:
                 raise StudyError(f"{model} fails at the short end of a bin, w = {w} nm, l = {short} nm, {process}")
-            good, bad = short, top
-            while bad - good > GRID_NM:
-                middle = (good + bad) // 2 // GRID_NM * GRID_NM
-                if middle <= good:
-                    middle = good + GRID_NM
-                if simulate(kit, model, polarity, process, [(w, middle)])[0]:
-                    good = middle
-                else:
-                    bad = middle
+            good, bad = longest(run, kit, model, polarity, process, w, short, top)
             if good < l_max:
                 l_max = good
-                limit = (w, process, simulate(kit, model, polarity, process, [(w, bad)])[1])
+                limit = (w, process, run(kit, model, polarity, process, [(w, bad)])[1])
     return {"device": device, "model": model, "w_least": min(b[2] for b in boxes), "w_largest": w_max,
             "l_least": min(b[0] for b in boxes), "l_bins": l_bins, "l_largest": l_max,
+            "limit_w": limit[0], "limit_process": limit[1], "limit": limit[2]}
+
+
+def declared(paths, model, polarity):
+    """the model card of a subcircuit and the valid range in the comment above the card, in nm"""
+    holders = []
+    for path in paths:
+        text = pathlib.Path(os.path.expandvars(path)).read_text()
+        found = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends", text, re.S | re.M | re.I)
+        if found:
+            holders.append((path, found[0]))
+    if len(holders) != 1:
+        raise StudyError(f"{model} is a subcircuit in {len(holders)} of {', '.join(map(str, paths))}")
+    path, subcircuit = holders[0]
+    for key in ("lmin", "lmax", "wmax"):
+        if re.search(rf"\b{key}\s*=", subcircuit, re.I):
+            raise StudyError(f"the subcircuit {model} declares {key}")
+    # wmin only floors the width of the diffusion areas
+    if len(re.findall(r"\bwmin\b", re.sub(r"max\(w/ng,\s*wmin\)", "", subcircuit))) > 1:
+        raise StudyError(f"the subcircuit {model} uses wmin other than as the floor of its diffusion areas")
+    include = re.search(r"^\s*\.include\s+(\S+)", subcircuit, re.M | re.I)
+    device = re.search(r"rfmode\s*==\s*0\s*\).*?^\s*N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", subcircuit, re.S | re.M)
+    if not include or not device:
+        raise StudyError(f"the subcircuit {model} has no parameter file or no model instance")
+    parameters = pathlib.Path(os.path.expandvars(path)).parent / include[1]
+    text = parameters.read_text()
+    card = re.search(rf"^\.model\s+{re.escape(device[1])}\s.*?(?=^[^+])", text + "\n.", re.S | re.M | re.I)
+    if not card:
+        raise StudyError(f"{parameters} has no model card {device[1]}")
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        if re.search(rf"\b{key}\s*=", card[0], re.I):
+            raise StudyError(f"the model card {device[1]} declares {key}")
+
+    # the comment block above the card, after the card before it
+    header = re.split(r"^\.model\s", text[:card.start()], flags=re.M | re.I)[-1]
+    start = header.find("Valid range for model:")
+    if start < 0:
+        raise StudyError(f"the model card {device[1]} has no valid range")
+    lines = header[start + len("Valid range for model:"):].splitlines()
+    entries = []
+    for line in [lines[0]] + [line.lstrip("*") for line in lines[1:]]:
+        if not line.strip():
+            break
+        match = re.fullmatch(r"\s*([LW])\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um(?:\s+([np])mos)?\s*", line)
+        if not match:
+            raise StudyError(f"the valid range of {device[1]} has a line that is not a range: {line.strip()!r}")
+        entries.append(match.groups())
+    result = {"card": device[1]}
+    for axis in "WL":
+        ranges = [(low, high) for name, low, high, kind in entries if name == axis and kind in (None, polarity)]
+        if len(ranges) != 1:
+            raise StudyError(f"the valid range of {device[1]} gives {axis} {len(ranges)} times")
+        result[axis.lower()] = tuple(round(float(value) * 1000) for value in ranges[0])
+    return result
+
+
+def ladder(least, largest, marks):
+    """least and one grid step more, the 1-2-5 steps between, each mark with a grid step either side, largest"""
+    points = {least, least + GRID_NM, largest}
+    for decade in range(2, 7):
+        points |= {step * 10 ** decade for step in (1, 2, 5)}
+    for mark in marks:
+        points |= {mark - GRID_NM, mark, mark + GRID_NM}
+    return sorted(point for point in points if least <= point <= largest)
+
+
+def sweep(kit, device, pool=None):
+    table = kit_table(kit)
+    model, polarity = table["devices"][device]
+    least_w, least_l = table["least"][device]
+    largest_w, largest_l = table["largest"]
+    found = declared(table["models"], model, polarity)
+    widths = ladder(least_w, largest_w, found["w"])
+    lengths = ladder(least_l, largest_l, found["l"])
+    run = runner(pool)
+
+    # every length of the ladder in one deck a width and process
+    tasks = [(process, w) for process in PROCESSES for w in widths]
+    runs = (pool.map if pool else map)(lambda task: simulate(kit, model, polarity, task[0],
+                                                             [(task[1], l) for l in lengths]), tasks)
+    failing = [task for task, (passed, _) in zip(tasks, runs) if not passed]
+
+    # from the shortest failing length of a failing deck, bisect down to the last simulating one
+    l_max, limit = largest_l, ("", "", "every size checked simulates at every process")
+    for process, w in failing:
+        bad = next((l for l in lengths if not run(kit, model, polarity, process, [(w, l)])[0]), None)
+        if bad is None:
+            raise StudyError(f"{model} fails in one deck but simulates alone at every length, w = {w} nm, {process}")
+        if bad == least_l:
+            raise StudyError(f"{model} fails at the least length, w = {w} nm, l = {least_l} nm, {process}")
+        good, bad = longest(run, kit, model, polarity, process, w, lengths[lengths.index(bad) - 1], bad)
+        if good < l_max:
+            l_max = good
+            limit = (w, process, run(kit, model, polarity, process, [(w, bad)])[1])
+    return {"device": device, "model": model, "w_least": least_w, "w_largest": largest_w,
+            "l_least": least_l, "l_largest": l_max,
+            "w_least_by": "layout", "w_largest_by": "largest checked",
+            "l_least_by": "layout", "l_largest_by": "ngspice" if limit[1] else "largest checked",
+            "w_valid_least": found["w"][0], "w_valid_largest": found["w"][1],
+            "l_valid_least": found["l"][0], "l_valid_largest": found["l"][1],
             "limit_w": limit[0], "limit_process": limit[1], "limit": limit[2]}
 
 
@@ -167,13 +315,17 @@ def main(argv=None):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
     import kagen
 
-    kit = kagen.kit(args.kit)
-    devices = list(kit_table(args.kit)["devices"])
+    table = kit_table(args.kit)
+    devices = list(table["devices"])
+    kit = kagen.kit(args.kit) if "bins" in table else None
 
-    # the bisections run in the device threads, the bin runs in the shared pool
+    # every ngspice run goes through the shared pool of JOBS, the devices run side by side
     def one(device):
-        recipe = kit.device(device)
-        row = study(args.kit, device, round(recipe.w_min.value * 1000), round(recipe.l_min.value * 1000), pool)
+        if "bins" in table:
+            recipe = kit.device(device)
+            row = study(args.kit, device, round(recipe.w_min.value * 1000), round(recipe.l_min.value * 1000), pool)
+        else:
+            row = sweep(args.kit, device, pool)
         print(row, flush=True)
         return row
 
