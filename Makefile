@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-KITS := sky130
-CONFIGS := signoff/primitives_sky130.toml
+KITS := sky130 sg13g2
+CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml
 SOURCES := $(wildcard kagen/*.py kagen/*/*.py) designs/primitives/testcells.py
 
 # kagen runs from this tree and is never installed, so a stale copy in site-packages can't shadow it

@@ -23,8 +23,9 @@ def copy(tmp_path, monkeypatch):
 
 # committed decks
 
-def test_committed_decks_are_current():
-    assert make_decks.main(["sky130", "--check"]) == 0
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_decks_are_current(kit):
+    assert make_decks.main([kit, "--check"]) == 0
 
 
 def test_stale_deck_is_found(copy):

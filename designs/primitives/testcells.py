@@ -19,24 +19,27 @@ MOS = {
         "pfet_g5v0d10v5": {"min": (0.42, 0.5, 1, "top"), "typ": (2.0, 1.0, 2, "top"), "large": (5.0, 2.0, 6, "both")},
         "nfet_05v0_nvt": {"min": (0.42, 0.9, 1, "top"), "typ": (1.0, 2.0, 2, "top"), "large": (5.0, 4.0, 4, "both")},
     },
+    "sg13g2": {
+        "sg13_lv_nmos": {"min": (0.3, 0.13, 1, "top"), "typ": (1.0, 0.5, 2, "top"), "large": (3.0, 0.13, 8, "both")},
+        "sg13_lv_pmos": {"min": (0.3, 0.13, 1, "top"), "typ": (1.0, 0.5, 2, "top"), "large": (3.0, 0.13, 8, "both")},
+        "sg13_hv_nmos": {"min": (0.3, 0.45, 1, "top"), "typ": (2.0, 1.0, 2, "top"), "large": (5.0, 2.0, 6, "both")},
+        "sg13_hv_pmos": {"min": (0.3, 0.4, 1, "top"), "typ": (2.0, 1.0, 2, "top"), "large": (5.0, 2.0, 6, "both")},
+    },
 }
 
+# via and ring cells are drawn by the same calls on every kit, naming devices by their role
 # via cells: the MOS inside, the side of the stack from the drain to the top metal
 VIAS = {
-    "sky130": {
-        "min": (("nfet_g5v0d10v5", 0.42, 0.5, 1, "top"), None),
-        "typ": (("pfet_g5v0d10v5", 2.0, 1.0, 2, "top"), 3.0),
-        "large": (("nfet_g5v0d10v5", 5.0, 2.0, 6, "top"), 8.0),
-    },
+    "min": (("thick_n", 0.42, 0.5, 1, "top"), None),
+    "typ": (("thick_p", 2.0, 1.0, 2, "top"), 3.0),
+    "large": (("thick_n", 5.0, 2.0, 6, "top"), 8.0),
 }
 
 # guard ring cells: the MOS inside, inner and outer ring widths (None for the least)
 RINGS = {
-    "sky130": {
-        "min": (("nfet_g5v0d10v5", 0.42, 0.5, 1, "top"), None, None),
-        "typ": (("pfet_g5v0d10v5", 2.0, 1.0, 2, "top"), 0.6, 1.5),
-        "large": (("nfet_g5v0d10v5", 5.0, 2.0, 6, "both"), 1.2, 2.5),
-    },
+    "min": (("thick_n", 0.42, 0.5, 1, "top"), None, None),
+    "typ": (("thick_p", 2.0, 1.0, 2, "top"), 0.6, 2.0),
+    "large": (("thick_n", 5.0, 2.0, 6, "both"), 1.2, 2.5),
 }
 
 
@@ -77,30 +80,31 @@ def via_cell(kit, name, sizes):
     top = new_block(kit, layout, name)
     ports = top.place(device_block)
     grid = round(kit.grid * 1000)
-    least = minimum_size(kit, "met1", "met2")
+    m1, m2 = kit.conductor("m1"), kit.conductor("m2")
+    least = minimum_size(kit, m1, m2)
 
-    # drain: met1 to met2 on the bus, a met2 wire up past the ring, met2 to the top metal
+    # drain: m1 to m2 on the bus, an m2 wire up past the ring, m2 to the top metal
     drain = bounds(ports, "d")
     centre = (drain.left + drain.right) // 2 // grid * grid
     via_box = db.Box(centre - least // 2 // grid * grid, drain.bottom,
                      centre - least // 2 // grid * grid + least, drain.bottom + least)
-    stack_on(top, "met1", "met2", via_box, f"{name}_drain_via")
+    stack_on(top, m1, m2, via_box, f"{name}_drain_via")
     ring = bounds(ports, "b")
-    upper = kit.metals[-1]
-    big = minimum_size(kit, "met2", upper) if side is None else kit.on_grid("side", side)
-    big_box = db.Box(centre - big // 2 // grid * grid, ring.top + kit.nm("met2.space"),
-                     centre - big // 2 // grid * grid + big, ring.top + kit.nm("met2.space") + big)
-    wire = kit.nm("met2.width") * 2
-    top.box("met2", centre - wire // 2 // grid * grid, via_box.bottom,
+    upper = kit.conductor("top")
+    big = minimum_size(kit, m2, upper) if side is None else kit.on_grid("side", side)
+    big_box = db.Box(centre - big // 2 // grid * grid, ring.top + kit.nm(f"{m2}.space"),
+                     centre - big // 2 // grid * grid + big, ring.top + kit.nm(f"{m2}.space") + big)
+    wire = kit.nm(f"{m2}.width") * 2
+    top.box(m2, centre - wire // 2 // grid * grid, via_box.bottom,
             centre - wire // 2 // grid * grid + wire, big_box.bottom + wire)
-    stack_ports = stack_on(top, "met2", upper, big_box, f"{name}_drain_stack")
+    stack_ports = stack_on(top, m2, upper, big_box, f"{name}_drain_stack")
 
-    # gate: met1 to met2 on each pad
+    # gate: m1 to m2 on each pad
     gate_ports = []
     for index, pad in enumerate(port.box for port in ports if port.name == "g"):
         gate_box = db.Box(pad.left, pad.top - least, pad.left + least, pad.top)
-        gate_ports += [Port("g", "met2", port.box) for port in
-                       stack_on(top, "met1", "met2", gate_box, f"{name}_gate_via{index}") if port.name == "top"]
+        gate_ports += [Port("g", m2, port.box) for port in
+                       stack_on(top, m1, m2, gate_box, f"{name}_gate_via{index}") if port.name == "top"]
 
     label_all(top, [Port("d", upper, port.box) for port in stack_ports if port.name == "top"])
     label_all(top, gate_ports[:1])
@@ -120,12 +124,13 @@ def ring_cell(kit, name, sizes):
     ring_ports = top.place(ring_block)
     body = [port for port in ports if port.name == "b"]
     if kit.device(device).polarity == "n":
-        # the body ring joins the inner ring on met1, so vss is one net without the substrate
+        # the body ring joins the inner ring on m1, so vss is one net without the substrate
+        m1 = kit.conductor("m1")
         inner_ring = bounds(ring_ports, "vss")
         body_box = bounds(body, "b")
         centre = (body_box.left + body_box.right) // 2
-        half = kit.nm("met1.width")
-        top.box("met1", centre - half, inner_ring.bottom, centre + half, body_box.bottom + half)
+        half = kit.nm(f"{m1}.width")
+        top.box(m1, centre - half, inner_ring.bottom, centre + half, body_box.bottom + half)
         label_all(top, ports, {"d", "g", "s"})
     else:
         label_all(top, ports, {"d", "g", "s"})
@@ -141,9 +146,9 @@ def cells(kit_name):
     for device, sizes in MOS[kit_name].items():
         for size, values in sizes.items():
             yield f"mos_{device}_{size}", lambda d=device, v=values, n=f"mos_{device}_{size}": mos_cell(kit, n, d, v)
-    for size, values in VIAS[kit_name].items():
+    for size, values in VIAS.items():
         yield f"via_{size}", lambda v=values, n=f"via_{size}": via_cell(kit, n, v)
-    for size, values in RINGS[kit_name].items():
+    for size, values in RINGS.items():
         yield f"ring_{size}", lambda v=values, n=f"ring_{size}": ring_cell(kit, n, v)
 
 

@@ -1,0 +1,4 @@
+* sg13_hv_nmos, 1 finger of w=0.3 l=0.45
+.subckt mos_sg13_hv_nmos_min d g s b
+XM1 d g s b sg13_hv_nmos w=0.3u l=0.45u ng=1
+.ends

@@ -1,0 +1,5 @@
+* sg13_lv_pmos, 2 fingers of w=1.0 l=0.5
+.subckt mos_sg13_lv_pmos_typ d g s b
+XM1 d g s b sg13_lv_pmos w=1.0u l=0.5u ng=1
+XM2 d g s b sg13_lv_pmos w=1.0u l=0.5u ng=1
+.ends
