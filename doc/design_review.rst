@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), and the findings from trying a fresh clone as a new user (U1 to U3). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), and the findings from bringing kagen to SG13G2 (K1 to K8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -136,3 +136,57 @@ These were found by running the README's commands on a fresh clone and by drawin
      - Each device recipe holds the least and largest finger w and l that the kit's models simulate at tt, ss and ff, found by studies/model_range, and ``mos`` refuses a size past them with an error that names the parameter, the value and the model's range.
      - tests/test_mos.py (a value one grid step past each largest size, and the largest itself), and tests/test_model_range.py, which holds the kit table to the study and the study to the model bins, and runs ngspice one grid step on either side of each largest size.
 
+Findings from bringing kagen to SG13G2
+--------------------------------------
+
+K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were found by a review of the change that read the requirements, the kit's rule files and the new code, and drew and checked cells beyond the test cells with the kit's KLayout rule deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The first signoff run of the SG13G2 test cells failed Cnt.b in three cells (mos_sg13_lv_nmos_typ, mos_sg13_lv_nmos_large, ring_min). A tap ring contacted its four sides one by one, so the corner Cont of the top or bottom side lay 0.14 to 0.17 um from the first Cont of a left or right side. On SKY130 the mcon space happened to keep them apart.
+     - high
+     - The first cut of a left or right side keeps at least the cut space less the enclosure across the ring from the corner, for every cut level of the ring.
+     - The drc check of signoff/primitives_sg13g2.toml. tests/test_sg13g2.py measures the least Cont distance in MOS and guard rings of sizes that broke the rule before the fix.
+   * - K2
+     - A large device broke the latch-up rule: ``mos(kit, layout, "thin_p", 50.0, 0.13, 100)`` on SG13G2 put P+ Activ more than 20 um from its N-well tie (LU.a). No primitive used the kit's latch-up distance.
+     - medium
+     - ``mos`` refuses a size that puts any source or drain farther from its body ring than the kit's latch-up distance (LU.2 on SKY130, LU.a and LU.b on SG13G2). The channel under a long gate does not count.
+     - tests/test_mos.py (one size just inside and one just past the SKY130 limit, a long single finger, the distance function in both orders). On SG13G2 the valid model range keeps every finger within the limit, which tests/test_sg13g2.py draws at the widest finger.
+   * - K3
+     - ``via_stack(kit, layout, "Activ", "Metal1", w)`` alone fails Cnt.g, because a stack never draws diffusion or tap. SKY130 does the same.
+     - low
+     - No change. A stack on diffusion belongs to a device that draws the diffusion and its implant, as the reference manual says.
+     - Nothing runs a stack on diffusion alone.
+   * - K4
+     - The names that both kits share (m1 to m5, top) worked in ``Block.box`` and ``via_stack`` but not in rule keys, ``cut_above``, ``Block.port`` or ``Block.pin``, which raised a bare KeyError.
+     - medium
+     - The kit table resolves a shared name in every rule key, cut lookup, port and pin, and a port on a layer without a label is refused with a KagenError.
+     - tests/test_sg13g2.py and tests/test_both_kits.py.
+   * - K5
+     - The SG13G2 recipes first held model ranges that no study gave (w up to 1000 um). The SG13G2 models run in ngspice at every size tried up to 100 by 50 um, but their model files state a valid range up to 10 um in w and l.
+     - medium
+     - The SG13G2 recipes hold the stated valid range, which studies/model_range reads from the model files, and ``mos`` refuses a finger past it.
+     - tests/test_model_range.py holds the kit table to the range in the committed study and the study to the model files.
+   * - K6
+     - A guard ring with metal wider than 10 um broke M1.f: ``guard_ring(kit, layout, (0, 0, 12, 12), inner_width=10.5, thick=False)`` left 0.48 um between the inner ring and the outer tap on Metal1, where 0.6 um is needed.
+     - low
+     - The kit tables hold the wide-line width and space of the first metal (M1.f, and m1.3ab on SKY130), and a wider ring keeps that space inside its inner ring and between its two rings.
+     - tests/test_sg13g2.py and tests/test_guard_ring.py.
+   * - K7
+     - Some refusals named no rule (fingers below one, an unknown device) or no parameter (a via stack under a metal's area gave only the area).
+     - low
+     - The refusals of fingers, devices and stack sizes now name the parameter, the value and a rule, for fingers and devices a rule of kagen's own. A stack whose conductors are unknown or out of order is refused with the parameter, the value and the known conductors, without a rule.
+     - tests/test_mos.py, tests/test_sg13g2.py, tests/test_via_stack.py, tests/test_kit.py.
+   * - K8
+     - Three SG13G2 rules were cited by the wrong name. The p-tap implant enclosure cited pSD.c (in NWell) where it serves pSD.c1 (in PWell), the pSD space to N+ Activ cited pSD.j1 alone, and the thin-oxide gate lengths cited Gat.a.
+     - low
+     - The p-tap enclosure is 0.03 um (pSD.c1). The pSD space to N+ Activ cites pSD.d and pSD.j1, because an NFET gate ends on the Activ edge. The thin-oxide lengths cite Gat.a1 and Gat.a2.
+     - The drc check of signoff/primitives_sg13g2.toml after the change.

@@ -16,7 +16,39 @@ kagen is the project's layout library. It draws every device of the tag supply w
 Kit tables
 ----------
 
-Each kit is one module in kagen/kits. It holds the GDS layers, the text and pin datatypes of each metal, the grid, the rules that the primitives use, the cut levels from diffusion and poly up to the top metal, and the device recipes. Every rule carries its name from the kit's layout rules, so an error or a review can point at it. SKY130 rule names follow the periphery rules (difftap.2, hvpoly.13, m5.3). A cut level lists its enclosures below and above, each as an all-round and a one-direction rule, and its resistance per cut from the kit's extraction deck.
+Each kit is one module in kagen/kits. It holds the GDS layers, the text and pin datatypes of each metal, the grid, the rules that the primitives use, the cut levels from diffusion and poly up to the top metal, and the device recipes. Every rule carries its name from the kit's layout rules, so an error or a review can point at it. SKY130 rule names follow the periphery rules (difftap.2, hvpoly.13, m5.3), SG13G2 names its layout rules (Cnt.b1, NW.e1, TV2.d). A cut level lists its enclosures below and above, each as an all-round and a one-direction rule, its resistance per cut from the kit's extraction rules, and on SG13G2 the wider space that an array of more than four (Cont) or three (vias) rows and columns needs in one direction.
+
+A design names no kit layer and no kit device, so the same script draws on both kits. The kit table gives it these shared names:
+
+.. list-table:: Names shared by the kits
+   :header-rows: 1
+
+   * - name
+     - SKY130
+     - SG13G2
+   * - diff, tap, poly
+     - diff, tap, poly
+     - Activ, Activ, GatPoly
+   * - m1 to m5, top
+     - met1 to met5, met5
+     - Metal1 to Metal5, TopMetal2
+   * - route (the metal of every port)
+     - met1
+     - Metal1
+   * - thin_n, thin_p
+     - nfet_01v8, pfet_01v8
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - thick_n, thick_p
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - sg13_hv_nmos, sg13_hv_pmos
+   * - native_n
+     - nfet_05v0_nvt
+     - none
+   * - p implant, n implant, thick-oxide marker
+     - psdm, nsdm, hvi
+     - pSD, none, ThickGateOx
+
+Every call also takes the kit's own names (``via_stack(kit, layout, "GatPoly", "TopMetal2", 3.0)``), and ports carry the kit's own metal name.
 
 .. list-table:: SKY130 devices
    :header-rows: 1
@@ -52,10 +84,52 @@ Each kit is one module in kagen/kits. It holds the GDS layers, the text and pin 
      - 101, 24.985
      - hvi, hvntm, and lvtn over the gates
 
+.. list-table:: SG13G2 devices
+   :header-rows: 1
+
+   * - device
+     - least w (um)
+     - least l (um)
+     - largest w and l (um)
+     - layers added to Activ and GatPoly
+   * - sg13_lv_nmos
+     - 0.30 (Cnt.a and Cnt.c)
+     - 0.13 (Gat.a1)
+     - 10, 10
+     -
+   * - sg13_lv_pmos
+     - 0.30 (Cnt.a and Cnt.c)
+     - 0.13 (Gat.a2)
+     - 10, 10
+     - pSD, NWell
+   * - sg13_hv_nmos
+     - 0.30 (Cnt.a and Cnt.c)
+     - 0.45 (Gat.a3)
+     - 10, 10
+     - ThickGateOx
+   * - sg13_hv_pmos
+     - 0.30 (Cnt.a and Cnt.c)
+     - 0.40 (Gat.a4)
+     - 10, 10
+     - pSD, NWell, ThickGateOx
+
+An SG13G2 finger is at least 0.30 um wide, one Cont with its Activ enclosure, although Act.a allows 0.15 um. A narrower finger would need a wider Activ at its contacts, which ``mos`` does not draw.
+
+SG13G2 differences
+~~~~~~~~~~~~~~~~~~
+
+The primitives absorb these differences inside the kit table and the drawing code.
+
+- SG13G2 has no local interconnect under Metal1. The Cont columns of sources and drains are strapped on Metal1, which also crosses the gate bar on its way to the drain and source buses, so the gate bar is bare GatPoly and only its pad carries a Cont.
+- There is no n implant layer, because N+ is Activ outside pSD. pSD must enclose a PFET gate by 0.40 um and keep 0.40 um from an NFET gate on thick oxide (pSD.i1, pSD.j1), and the primitives use these values on thin oxide too. They also keep pSD 0.40 um from any N+ Activ, where pSD.d asks for 0.18 um, because an NFET gate ends on the edge of its Activ. The p-tap ring of an nmos therefore lies 0.43 um from the device.
+- Inside ThickGateOx the NWell rules grow to 0.62 um (NW.c1, NW.e1, NW.f1), so the outer ring of a thick guard ring is at least 1.54 um wide. NWell regions of different nets keep 1.8 um apart (NW.b1), for thin and thick rings alike.
+- The metal spaces in the kit table are those of wide lines with a long parallel run (M1.e, Mn.e, 0.22 and 0.24 um). The drain and source buses and the rings run beside each other for more than 1 um.
+- Magic extracts an Activ ring under pSD outside NWell as p diffusion tied to the substrate, so the nmos body ring needs no Substrate marker.
+
 Model range
 ~~~~~~~~~~~
 
-A recipe also holds the least and largest finger w and l that the kit's models simulate, and ``mos`` refuses a finger past them. The model bins alone are not enough. ngspice refuses a size outside every bin, but inside the bins some SKY130 models fail its parameter check at the long end (Pclm or pdits below zero), mostly for narrow fingers. The largest w is where the bins end. The largest l is the longest at which every width simulates at tt, ss and ff, so a longer gate that one width would still simulate is refused too.
+A recipe also holds the least and largest finger w and l that the kit's models cover, and ``mos`` refuses a finger past them. The model bins alone are not enough. ngspice refuses a size outside every bin, but inside the bins some SKY130 models fail its parameter check at the long end (Pclm or pdits below zero), mostly for narrow fingers. The largest w is where the bins end. The largest l is the longest at which every width simulates at tt, ss and ff, so a longer gate that one width would still simulate is refused too.
 
 studies/model_range finds these sizes. ``make -C studies/model_range JOBS=4`` writes build/studies/model_range/sky130.csv and compares it with the committed studies/model_range/sky130.csv. It reads every bin of a model from the kit's model file, checks that the bins leave no hole, runs each bin at its four corners and one grid step inside them at each process and 27 C, and bisects the length of each failing bin at its narrow and wide ends. Each binned parameter is bilinear in 1/L and 1/W, so its sign over a bin is settled at the bin's corners. The run of 2026-12-22 gave the table above, with the limits set by these cases:
 
@@ -85,28 +159,32 @@ studies/model_range finds these sizes. ``make -C studies/model_range JOBS=4`` wr
 
 tests/test_model_range.py holds the kit table to the committed study and the study to the bins in the kit's model file, and runs ngspice on either side of each largest size. The largest size simulates (the largest l at -40, 27 and 85 C) and one grid step more does not.
 
+The SG13G2 models are PSP models without bins, and their cards declare no size limit. Their model files state in a comment that w and l are valid from 0.15 um (0.30 um for the thick-oxide devices) and from the least length up to 10 um. ``make -C studies/model_range KIT=sg13g2 JOBS=3`` writes build/studies/model_range/sg13g2.csv and compares it with the committed studies/model_range/sg13g2.csv. It reads the stated range from the model files and runs a fixed ladder of sizes from the layout's least up to 100 um wide and 50 um long, with the 10 um edges one grid step either side, at tt, ss and ff and 27 C. The run of 2026-12-23 found that every size of the ladder simulates, so ngspice sets no edge. kagen keeps to the stated range, and refuses a finger wider or longer than 10 um. Between the steps of the ladder the study samples and proves nothing. tests/test_model_range.py holds the SG13G2 kit table to the stated range and the committed study to the model files, and runs in ngspice the least size and the largest size of the ladder at each process.
+
 Primitives
 ----------
 
-``mos(kit, layout, device, w, l, fingers=1, gate="top")`` draws fingers gates of w by l side by side on one diffusion. Sources and drains alternate, each column contacted with licon, li and mcon. The drain columns run up to a met1 bus above the device (port d), the source columns down to a met1 bus below it (port s). Each gate bar is poly strapped with li, above the device, below it, or both, and ends at the right in a met1 pad (port g). A closed tap ring contacted up to met1 forms the body tie (port b). A pfet gets an N-tap ring inside an N-well that covers the whole device. A thick-oxide device gets hvi over the ring.
+``mos(kit, layout, device, w, l, fingers=1, gate="top")`` draws fingers gates of w by l side by side on one diffusion. Sources and drains alternate, each column contacted up to the route metal (licon, li and mcon on SKY130, Cont on SG13G2). The drain columns run up to a bus above the device (port d), the source columns down to a bus below it (port s). Each gate bar is poly above the device, below it, or both, and ends at the right in a pad on the route metal (port g). On SKY130 the bar is strapped with li. A closed tap ring contacted up to the route metal forms the body tie (port b). A p device gets an N-tap ring inside an N-well that covers the whole device. A thick-oxide device gets the kit's thick-oxide marker over the ring. Every port lies on the route metal.
 
-``via_stack(kit, layout, bottom, top, width, height)`` fills a box with the most cuts that fit at every level from bottom to top. One enclosure serves each level, the largest of its all-round and one-direction rules on both sides. Every conductor of the stack covers the whole box, except diffusion and tap, which belong to the device that the stack contacts. A stack on poly also gets npc around its licons. ``resistance(kit, stack)`` counts the drawn cuts of each level and adds the levels in series from the kit's resistance per cut.
+In a tap ring the first cut of the left and right sides keeps its space to the corner cut of the top and bottom sides. The distance along the side is at least the cut space less the enclosure across the ring.
 
-``guard_ring(kit, layout, box, inner_width, outer_width, thick=True)`` draws a P+ tap ring (port vss) around the box and an N-well ring with an N+ tap ring inside it (port vdd) around that, both contacted up to met1. The clearances come from the kit: the opening leaves room for an N-well or a p-tap ring of an enclosed device (hvdifftap.20, nsd.2), and a thick ring keeps its own well 2 um from any enclosed well (hvnwell.8). A thick ring lays hvi over the whole box, so it must enclose thick-oxide devices only.
+``via_stack(kit, layout, bottom, top, width, height)`` fills a box with the most cuts that fit at every level from bottom to top. One enclosure serves each level, the largest of its all-round and one-direction rules on both sides. An array larger than the kit's limit in both directions takes the wider space along x. Every conductor of the stack covers the whole box, except diffusion and tap, which belong to the device that the stack contacts. A stack on poly also gets npc around its licons on SKY130. ``resistance(kit, stack)`` counts the drawn cuts of each level and adds the levels in series from the kit's resistance per cut.
 
-kagen refuses, with a KagenError naming the parameter, the value and the rule, a width or length under the device minimum, a width or length past the model's range (the error names the range in place of a rule), fingers below one, an unknown device or conductor, a size off the grid, a stack too small for one cut or under a metal's width or area, ring widths under the least, and a kit that kagen does not have.
+``guard_ring(kit, layout, box, inner_width, outer_width, thick=True)`` draws a P+ tap ring (port vss) around the box and an N-well ring with an N+ tap ring inside it (port vdd) around that, both contacted up to the route metal. The clearances come from the kit. The opening leaves room for an N-well or a p-tap ring of an enclosed device (hvdifftap.20 and nsd.2 on SKY130, NW.f1 and pSD.b on SG13G2), and the ring keeps its own well clear of any enclosed well (hvnwell.8, NW.b1). A ring whose metal is wider than the kit's wide-line limit keeps the wide-line space (m1.3ab, M1.f). A thick ring lays the thick-oxide marker over the whole box, so it must enclose thick-oxide devices only.
+
+kagen refuses, with a KagenError naming the parameter, the value and the rule, a width or length under the device minimum, a width or length past the model's range (the error names the range in place of a rule), a source or drain farther from the body ring than the latch-up rule allows (LU.2 on SKY130, LU.a and LU.b on SG13G2), fingers below one, an unknown device or conductor, a size off the grid, a stack too small for one cut or under a metal's width or area, ring widths under the least, and a kit that kagen does not have.
 
 Test cells
 ----------
 
-designs/primitives/testcells.py draws the test cells of a kit into build/primitives/KIT. Their schematics are SPICE in tests/cases/primitives/KIT, written apart from the layout code. Each of the five SKY130 devices has a minimum, a typical and a large cell (mos_DEVICE_min, _typ, _large). The via cells (via_min, via_typ, via_large) carry the drain of a MOS up a met1 to met2 stack and a met2 to met5 stack of 1.6, 3 and 8 um to a met5 pin, and the gate up to a met2 pin. The ring cells (ring_min, ring_typ, ring_large) put a thick-oxide MOS inside a double guard ring of the least, 0.6 and 1.5 um, and 1.2 and 2.5 um ring widths. In the two with an nfet the body ring is strapped to the inner ring on met1, so the nfet's body is vss.
+designs/primitives/testcells.py draws the test cells of a kit into build/primitives/KIT. Their schematics are SPICE in tests/cases/primitives/KIT, written apart from the layout code. Each device of a kit (five on SKY130, four on SG13G2) has a minimum, a typical and a large cell (mos_DEVICE_min, _typ, _large). The via and ring cells are drawn by the same calls on both kits, with the devices named by role. The via cells (via_min, via_typ, via_large) carry the drain of a thick-oxide MOS up an m1 to m2 stack and an m2 to top stack of the least side (1.6 um on SKY130, 2 um on SG13G2), 3 and 8 um to a pin on the top metal, and the gate up to an m2 pin. The ring cells (ring_min, ring_typ, ring_large) put a thick-oxide MOS inside a double guard ring of the least, 0.6 and 1.2 um inner and the least, 2.0 and 2.5 um outer ring widths. In the two with an nmos the body ring is strapped to the inner ring on m1, so its body is vss.
 
 Bench
 -----
 
-signoff/primitives_sky130.toml signs the cells off. Its benches (mos, via, ring) are generated by benches/primitives/make_decks.py from the schematics. Each deck holds a renamed copy of every schematic beside its extracted cell, with the same bias, and prints the ratio of the two drain currents. The n devices see 1.0 V on gate and drain, the p devices 1.0 V below their source on both. The extraction is rc, so the ratio shows the series resistance of the contacts and straps. Each row asks for a ratio from 0.98 to 1.02.
+signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml sign the cells off. Their benches (mos, via, ring) are generated by benches/primitives/make_decks.py from the schematics. Each deck holds a renamed copy of every schematic beside its extracted cell, with the same bias, and prints the ratio of the two drain currents. The n devices see 1.0 V on gate and drain, the p devices 1.0 V below their source on both. The extraction is rc, so the ratio shows the series resistance of the contacts and straps. Each row asks for a ratio from 0.98 to 1.02.
 
-.. list-table:: Drain-current ratio, extracted over schematic, from the signoff run of signoff/primitives_sky130.toml on 2026-12-22
+.. list-table:: Drain-current ratio, extracted over schematic, from the signoff run of signoff/primitives_sky130.toml on 2026-12-23
    :header-rows: 1
 
    * - cell
@@ -139,3 +217,34 @@ signoff/primitives_sky130.toml signs the cells off. Its benches (mos, via, ring)
      - 0.984 to 1.000
 
 The five thin-oxide rows above are not met and stand on signoff/pending. At 1 V drive the thin devices carry tens of microamps to milliamps, and the rc extraction puts about 235 ohm in series with each of source and drain of a 0.42 um finger, 185 ohm of it the single licon that fits. The thick-oxide devices carry microamps at the same bias and lose at most 1.6 %.
+
+.. list-table:: Drain-current ratio, extracted over schematic, from the signoff run of signoff/primitives_sg13g2.toml on 2026-12-23
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - mos_sg13_lv_nmos_min
+     - 0.995
+     - 0.996
+     - 0.993
+   * - mos_sg13_lv_nmos_typ
+     - 0.997
+     - 0.998
+     - 0.996
+   * - mos_sg13_lv_nmos_large
+     - 0.981
+     - 0.986
+     - 0.976
+   * - mos_sg13_lv_pmos_large
+     - 0.991
+     - 0.993
+     - 0.988
+   * - every other cell
+     - 0.997 to 1.000
+     - 0.998 to 1.000
+     - 0.996 to 1.000
+
+mos_sg13_lv_nmos_large is not met at ff_cold and stands on signoff/pending. Its eight 3 um fingers carry 6 mA at tt, and the extraction puts 3.2 to 4.1 ohm of Cont, Metal1 strip and source bus between the s pin and each source column. The SG13G2 contacts are far cheaper than SKY130's licon (17 ohm a Cont against 185 ohm), so the other thin-oxide cells pass.
+

@@ -2,7 +2,7 @@
 
 The supply of a batteryless tag on two open PDKs, SKY130 and SG13G2. One low-dropout regulator makes vdd1 = 1.0 V from the clamped rectifier output, and vdd2 = 0.5 V is taken from a divider on vdd1. A subthreshold self-biased current reference biases it, an NMOS-diode stack clamps its input, MIM capacitors decouple both rails, and a double guard ring surrounds the amplifier and reference. A 16x16 NOR ROM read path loads vdd1.
 
-Every layout is drawn by kagen, the project's Python layout library on klayout.db, with its own device primitives on both kits. At present kagen holds the SKY130 kit table and three primitives (MOS with fingers, via stack, double guard ring), each with test cells at three sizes. The reference manual is in doc/.
+Every layout is drawn by kagen, the project's Python layout library on klayout.db, with its own device primitives on both kits. At present kagen holds the SKY130 and SG13G2 kit tables and three primitives (MOS with fingers, via stack, double guard ring), each with test cells at three sizes on both kits. The reference manual is in doc/.
 
 ## Commands
 
