@@ -51,10 +51,7 @@ class Block:
         self.region(layer, db.Region(outer) - db.Region(inner))
 
     def port(self, name, layer, box):
-        layer = self.kit.conductor(layer)
-        if layer not in self.kit.labels:
-            raise KagenError(f"port {name} of {self.cell.name} is on {layer}, which carries no label")
-        self.ports.append(Port(name, layer, box))
+        self.ports.append(Port(name, self._labelled(name, layer), box))
 
     def find(self, name):
         found = [port for port in self.ports if port.name == name]
@@ -69,14 +66,17 @@ class Block:
 
     def pin(self, port, name=None):
         """label a port in this cell, text and pin shape on the port's metal"""
-        layer = self.kit.conductor(port.layer)
-        if layer not in self.kit.labels:
-            raise KagenError(f"port {port.name} of {self.cell.name} is on {layer}, which carries no label")
-        text, pin = self.kit.labels[layer]
+        text, pin = self.kit.labels[self._labelled(port.name, port.layer)]
         name = name or port.name
         box = port.box
         self.cell.shapes(self.layout.layer(*pin)).insert(box)
         self.cell.shapes(self.layout.layer(*text)).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
+
+    def _labelled(self, name, layer):
+        layer = self.kit.conductor(layer)
+        if layer not in self.kit.labels:
+            raise KagenError(f"port {name} of {self.cell.name} is on {layer}, which carries no label")
+        return layer
 
     def _index(self, layer):
         return self.layout.layer(*self.kit.layer(layer))

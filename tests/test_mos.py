@@ -218,6 +218,7 @@ def test_sources_past_tap_reach_are_refused(kit, layout):
     with pytest.raises(KagenError, match=r"w = 28\.2 um, l = 0\.15 um and fingers = 100 put a source or drain "
                                          r"15\.035 um from the body ring, over 15\.0 um \(rule LU\.2\)"):
         mos(kit, layout, "nfet_01v8", 28.2, 0.15, fingers=100)
+    assert not list(layout.each_cell())
 
 
 def test_long_gate_keeps_sources_at_the_ring(kit, layout):

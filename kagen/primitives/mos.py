@@ -157,7 +157,7 @@ def mos(kit, layout, device, w, l, fingers=1, gate="top", name=None):
 
     # implants, markers and body ring
     core = db.Box()
-    for layer in ["diff", "poly", local, route] + [layer for layer in ("npc",) if layer in kit.layers]:
+    for layer in ["diff", "poly", local, route] + (["npc"] if "npc" in kit.layers else []):
         core += block.cell.bbox_per_layer(layout.layer(*kit.layer(layer)))
     own, other = ("nimplant", "pimplant") if recipe.polarity == "n" else ("pimplant", "nimplant")
     own, other = kit.role(own), kit.role(other)
@@ -177,6 +177,8 @@ def mos(kit, layout, device, w, l, fingers=1, gate="top", name=None):
                 for left, right in zip(edges[::2], edges[1::2]))
     limit = kit.rule("latchup.tap_distance")
     if reach > to_nm(limit.value):
+        # leave no half-drawn cell behind
+        layout.delete_cell(block.cell.cell_index())
         raise KagenError(f"mos: w = {w} um, l = {l} um and fingers = {fingers} put a source or drain "
                          f"{reach / 1000} um from the body ring, over {limit.value} um (rule {limit.name})")
     if own:
