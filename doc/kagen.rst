@@ -248,3 +248,117 @@ The five thin-oxide rows above are not met and stand on signoff/pending. At 1 V 
 
 mos_sg13_lv_nmos_large is not met at ff_cold and stands on signoff/pending. Its eight 3 um fingers carry 6 mA at tt, and the extraction puts 3.2 to 4.1 ohm of Cont, Metal1 strip and source bus between the s pin and each source column. The SG13G2 contacts are far cheaper than SKY130's licon (17 ohm a Cont against 185 ohm), so the other thin-oxide cells pass.
 
+
+Vertical PNP
+------------
+
+``pnp(kit, layout, w, l=None, units=1)`` draws a row of vertical PNPs whose collector is the substrate. Each unit is a device of its own: a w by l emitter of P+ diffusion in its own N-well, a closed N+ tap ring in that well as the base, and the P+ substrate ring around both. l defaults to w. Neighbouring units share one side of the substrate ring, which lies far enough out that their wells keep the well space (nwell.2a, NW.b1). A row joins its emitters and the top sides of its base rings on m2. Every port lies on the route metal.
+
+.. list-table:: Ports of ``pnp``
+   :header-rows: 1
+
+   * - port
+     - terminal
+     - shapes
+   * - e
+     - emitter
+     - the emitter metal of each unit
+   * - b
+     - base
+     - the four sides of each base ring
+   * - c
+     - collector
+     - the sides and shared strips of the substrate ring
+
+The base ring keeps the diffusion space from the emitter (difftap.3, Act.b) and the metal space. The emitter's p implant (psd.5a, pSD.c) stays clear of the ring's nsdm on SKY130 and 0.03 um from its N+ Activ on SG13G2 (pSD.d1). A 3.4 um emitter's met1 is wider than 3 um, so its base ring keeps the wide-line space of 0.28 um (m1.3ab).
+
+The kits recognise the device in different ways.
+
+- SKY130 has models of sky130_fd_pr__pnp_05v5 for two square emitters only, W0p68L0p68 and W3p40L3p40. ``pnp`` refuses any other w or l and names both models in the message. The device carries PNPID (82/44) over its whole area. Magic reads N-well under PNPID as the pnp base layer, takes the P diffusion in it for the emitter, and picks the model by the emitter area (0.45 to 0.47 um2 or 11.55 to 11.57 um2). The KLayout deck has no rule for PNPID, so the ordinary well, diffusion, implant, contact and metal rules set the drawing.
+- SG13G2 calls the device pnpMPA. Its w runs from 0.3 to 2.0 um and its l from 0.68 to 1000 um, the range of the kit's pnpMPA PCell (pnpMPA_minW, pnpMPA_maxW, pnpMPA_minL, pnpMPA_maxL), and ``pnp`` refuses a size outside it. The layout rules give no rule of their own for the device. Magic takes P+ Activ over nBuLay in NWell for a pnpMPA emitter only where the nBuLay is narrower than 2.28 um, so ``pnp`` lays nBuLay over the emitter alone, 0.1 um larger on each side and at least 1 um wide (NBL.a). At the largest w it is 2.2 um across, and it stays 0.5 um from the substrate ring (NBL.f). The kit's KLayout decks find the device by the TEXT (63/0) label pnpMPA inside the substrate ring, which ``pnp`` puts on each emitter. The schematic gives the emitter area and perimeter as a and p (a=1.4p p=5.4u for 1.4 um2 and 5.4 um), which Magic extracts and LVS compares.
+
+The kit's own PCell lays nBuLay over the base contacts as well, and the kit's KLayout LVS reads the base from N+ Activ over nBuLay. Drawn that way, the nBuLay of ``pnp`` would be 1.04 um wider than the emitter, and Magic would lose the device above w = 1.24 um. The cells therefore pass Magic's extraction, which signoff runs, but the kit's KLayout LVS, which it does not run, would not find their base.
+
+designs/primitives/testcells.py draws three PNP cells on each kit from its PNP table. The schematics are tests/cases/primitives/KIT/pnp_SIZE.spice, one device line for each unit.
+
+.. list-table:: PNP test cells
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - emitter w by l (um)
+     - units
+     - model
+   * - SKY130
+     - pnp_0p68
+     - 0.68 by 0.68
+     - 1
+     - sky130_fd_pr__pnp_05v5_W0p68L0p68
+   * - SKY130
+     - pnp_3p40
+     - 3.4 by 3.4
+     - 1
+     - sky130_fd_pr__pnp_05v5_W3p40L3p40
+   * - SKY130
+     - pnp_0p68_row
+     - 0.68 by 0.68
+     - 4
+     - sky130_fd_pr__pnp_05v5_W0p68L0p68
+   * - SG13G2
+     - pnp_min
+     - 0.3 by 0.68
+     - 1
+     - pnpMPA, a=0.204p p=1.96u
+   * - SG13G2
+     - pnp_typ
+     - 0.7 by 2.0
+     - 1
+     - pnpMPA, a=1.4p p=5.4u
+   * - SG13G2
+     - pnp_large
+     - 2.0 by 10.0
+     - 1
+     - pnpMPA, a=20p p=24u
+
+The pnp benches (benches/primitives/pnp_KIT.sp, written by make_decks.py) force 100 nA a unit into the emitter of the extracted cell and of its schematic, with base and collector at 0 V, and print the emitter-base voltage of the extracted cell and the ratio of the two. Each row asks for a ratio from 0.995 to 1.005. Both sides run the same model with the same emitter area, so only the wiring resistance moves the ratio, by less than 3e-5 in the run below. One missing unit of the four in pnp_0p68_row would raise the voltage by kT/q ln(4/3), a ratio of 1.0075 at ff_cold, 1.011 at tt and 1.016 at ss_hot. A row of 0.99 to 1.01 would miss it at ff_cold. With emitter and base exchanged the forced current meets only reverse junctions, and the ratio lies between 4e4 and 6e4. These three fault figures come from a separate ngspice run of the schematics with the kit's models at the three corners on 2026-12-23, which the tree does not keep, and not from signoff. In a trial on the same day, signoff's lvs also failed pnp_0p68 with e and b exchanged in its schematic, pnp_0p68_row with one unit left out of its schematic, and pnp_typ with its a set 7 % high.
+
+.. list-table:: Emitter-base voltage (V) of the extracted cells, and its ratio to the schematic's, from the signoff runs of signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml on 2026-12-23
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+     - ratio, all corners
+   * - pnp_0p68
+     - 0.6798
+     - 0.5699
+     - 0.8013
+     - 1.00002 to 1.00003
+   * - pnp_3p40
+     - 0.6193
+     - 0.4987
+     - 0.7535
+     - 1.000001
+   * - pnp_0p68_row
+     - 0.6798
+     - 0.5699
+     - 0.8013
+     - 1.00002 to 1.00003
+   * - pnp_min
+     - 0.7371
+     - 0.6425
+     - 0.8439
+     - 1.000001
+   * - pnp_typ
+     - 0.6864
+     - 0.5820
+     - 0.8045
+     - 1.0000003 to 1.0000004
+   * - pnp_large
+     - 0.6165
+     - 0.4987
+     - 0.7503
+     - 1.0000001
+
+In the same runs drc (the kit's KLayout decks, and on SKY130 Magic's full rules), lvs and pex passed on all six cells, and every pnp row was met. Antenna and density rules were not run, and mismatch was not simulated.

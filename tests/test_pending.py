@@ -49,6 +49,9 @@ def test_every_primitive_is_built_or_listed():
 def copy(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text((ROOT / "signoff" / "pending").read_text())
+    for kit in KITS:
+        config = f"primitives_{kit}.toml"
+        (tmp_path / "signoff" / config).write_text((ROOT / "signoff" / config).read_text())
     return tmp_path
 
 
@@ -60,7 +63,8 @@ def test_dropped_row_is_found(copy):
 
 
 def test_row_left_after_the_cells_is_found(copy):
-    (copy / "signoff" / "primitives_sky130.toml").write_text('[library]\ncells = ["pair_min", "pair_typ"]\n')
+    config = copy / "signoff" / "primitives_sky130.toml"
+    config.write_text(config.read_text().replace("cells = [", 'cells = ["pair_min", "pair_typ",', 1))
     assert unlisted(copy) == ["primitive:sky130:pair is built and listed"]
 
 

@@ -21,9 +21,11 @@ DEVICES = {
     "sky130": ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt"),
     "sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
 }
+PNP = {"sky130": ("pnp_0p68", "pnp_3p40", "pnp_0p68_row"), "sg13g2": ("pnp_min", "pnp_typ", "pnp_large")}
 CELLS = {kit: [f"mos_{device}_{size}" for device in devices for size in SIZES] +
          [f"{kind}_{size}" for kind in ("via", "ring") for size in SIZES] for kit, devices in DEVICES.items()}
 DRAWN = [(kit, cell) for kit, cells in CELLS.items() for cell in cells]
+WRITTEN = {kit: cells + list(PNP[kit]) for kit, cells in CELLS.items()}
 
 
 @pytest.fixture(scope="module")
@@ -48,13 +50,13 @@ def test_list_prints_every_cell(tmp_path, kit):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.run([sys.executable, str(SCRIPT), kit, str(tmp_path), "--list"],
                          capture_output=True, text=True, check=True, env=environment)
-    assert sorted(run.stdout.split()) == sorted(CELLS[kit])
+    assert sorted(run.stdout.split()) == sorted(WRITTEN[kit])
     assert not any(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("kit", CELLS)
 def test_every_cell_is_written(drawn, kit):
-    assert sorted(path.stem for path in drawn[kit].glob("*.gds")) == sorted(CELLS[kit])
+    assert sorted(path.stem for path in drawn[kit].glob("*.gds")) == sorted(WRITTEN[kit])
 
 
 @pytest.mark.parametrize("kit, cell", DRAWN)

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 import kagen
-from kagen.primitives import guard_ring, mos, via_stack
+from kagen.primitives import guard_ring, mos, pnp, via_stack
 from kagen.primitives.via import minimum_size
 from kagen.shapes import Port, new_block, new_layout
 
@@ -40,6 +40,13 @@ RINGS = {
     "min": (("thick_n", 0.42, 0.5, 1, "top"), None, None),
     "typ": (("thick_p", 2.0, 1.0, 2, "top"), 0.6, 2.0),
     "large": (("thick_n", 5.0, 2.0, 6, "both"), 1.2, 2.5),
+}
+
+# per kit: the emitter w and l and the units in a row of each PNP cell
+# The SKY130 models cover two emitters only, so its third cell is a row of the small one.
+PNP = {
+    "sky130": {"0p68": (0.68, 0.68, 1), "3p40": (3.4, 3.4, 1), "0p68_row": (0.68, 0.68, 4)},
+    "sg13g2": {"min": (0.3, 0.68, 1), "typ": (0.7, 2.0, 1), "large": (2.0, 10.0, 1)},
 }
 
 
@@ -141,6 +148,15 @@ def ring_cell(kit, name, sizes):
     return layout
 
 
+def pnp_cell(kit, name, sizes):
+    w, l, units = sizes
+    layout = new_layout()
+    device_block = pnp(kit, layout, w, l, units, name=f"{name}_device")
+    top = new_block(kit, layout, name)
+    label_all(top, top.place(device_block))
+    return layout
+
+
 def cells(kit_name):
     kit = kagen.kit(kit_name)
     for device, sizes in MOS[kit_name].items():
@@ -150,6 +166,8 @@ def cells(kit_name):
         yield f"via_{size}", lambda v=values, n=f"via_{size}": via_cell(kit, n, v)
     for size, values in RINGS.items():
         yield f"ring_{size}", lambda v=values, n=f"ring_{size}": ring_cell(kit, n, v)
+    for size, values in PNP[kit_name].items():
+        yield f"pnp_{size}", lambda v=values, n=f"pnp_{size}": pnp_cell(kit, n, v)
 
 
 def main(argv=None):

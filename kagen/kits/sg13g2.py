@@ -24,6 +24,8 @@ LAYERS = {
     "TopMetal2": (134, 0),
     "pSD": (14, 0),
     "ThickGateOx": (44, 0),
+    "nBuLay": (32, 0),
+    "TEXT": (63, 0),
 }
 
 LABELS = {
@@ -141,6 +143,11 @@ RULES = {name: Rule(value, rule) for name, (value, rule) in {
     "implant.diff_enclosure": (0.40, "pSD.i1"),
     "implant.tap_enclosure": (0.03, "pSD.c1"),
     "implant.other_diff_space": (0.40, "pSD.d and pSD.j1"),
+    "implant.emitter_enclosure": (0.18, "pSD.c"),
+    "implant.ntap_space": (0.03, "pSD.d1"),
+    "nBuLay.width": (1.00, "NBL.a"),
+    "nBuLay.ptap_space": (0.50, "NBL.f"),
+    "nBuLay.emitter_enclosure": (0.10, "pnpMPA recognition in the kit's Magic rules, nBuLay under 2.28 um across"),
     "thick.diff_enclosure": (0.34, "TGO.c"),
     "thick.width": (0.86, "TGO.f"),
     "thick.space": (0.86, "TGO.e"),
@@ -194,6 +201,19 @@ DEVICES = {
                            thick=True, role="thick_p"),
 }
 
+# vertical PNP, collector in the substrate
+# Magic takes P+ Activ over an nBuLay narrower than 2.28 um in NWell for a pnpMPA emitter, and the kit's
+# KLayout decks look for the TEXT label pnpMPA inside the substrate ring. The w and l limits are those
+# of the kit's pnpMPA PCell.
+PNP = {
+    "name": "pnpMPA",
+    "model": "pnpMPA",
+    "w": (Rule(0.30, "pnpMPA_minW"), Rule(2.0, "pnpMPA_maxW")),
+    "l": (Rule(0.68, "pnpMPA_minL"), Rule(1000.0, "pnpMPA_maxL")),
+    "buried": "nBuLay",
+    "label": ("TEXT", "pnpMPA"),
+}
+
 KIT = Kit(
     name="sg13g2",
     grid=0.005,
@@ -207,5 +227,5 @@ KIT = Kit(
     roles={"pimplant": "pSD", "nimplant": None, "thick": "ThickGateOx"},
     aliases={"Activ": "diff", "GatPoly": "poly", "NWell": "nwell", "m1": "Metal1", "m2": "Metal2",
              "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "top": "TopMetal2"},
-    extra={"grid_rule": "3.1 Offgrid"},
+    extra={"grid_rule": "3.1 Offgrid", "pnp": PNP},
 )

@@ -25,6 +25,7 @@ LAYERS = {
     "hvi": (75, 20),
     "hvntm": (125, 20),
     "lvtn": (125, 44),
+    "pnp": (82, 44),
     "boundary": (235, 4),
 }
 
@@ -129,6 +130,7 @@ RULES = {name: Rule(value, rule) for name, (value, rule) in {
     "implant.diff_enclosure": (0.125, "nsd.5a"),
     "implant.tap_enclosure": (0.125, "nsd.5a"),
     "implant.other_diff_space": (0.125, "nsd.5a"),
+    "implant.emitter_enclosure": (0.125, "psd.5a"),
     "hvi.width": (0.60, "hvi.1"),
     "hvi.space": (0.70, "hvi.2a"),
     "thick.diff_enclosure": (0.18, "hvdifftap.22"),
@@ -193,6 +195,15 @@ DEVICES = {
                             (0.9, 24.985), thick=True, native=True, role="native_n", markers=(HVNTM, LVTN)),
 }
 
+# vertical PNP, collector in the substrate
+# Magic extracts an N-well under PNPID as the base. The models exist for two square emitters only.
+PNP = {
+    "name": "pnp_05v5",
+    "models": {(0.68, 0.68): "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+               (3.40, 3.40): "sky130_fd_pr__pnp_05v5_W3p40L3p40"},
+    "marker": "pnp",
+}
+
 KIT = Kit(
     name="sky130",
     grid=0.005,
@@ -205,5 +216,5 @@ KIT = Kit(
     route="met1",
     roles={"pimplant": "psdm", "nimplant": "nsdm", "thick": "hvi"},
     aliases={"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5", "top": "met5"},
-    extra={"grid_rule": "x.1b"},
+    extra={"grid_rule": "x.1b", "pnp": PNP},
 )
