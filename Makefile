@@ -3,13 +3,15 @@ SIGNOFF ?= signoff
 KITS := sky130 sg13g2
 CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml
 SOURCES := $(wildcard kagen/*.py kagen/*/*.py) designs/primitives/testcells.py
+XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # kagen runs from this tree and is never installed, so a stale copy in site-packages can't shadow it
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all primitives decks test unit signoff clean
+.PHONY: all primitives reference sizing decks test unit signoff clean
 
-all: primitives
+all: primitives reference
 
 # the packages that kagen and its tests import, installed only where missing
 build/.python: pyproject.toml
@@ -24,6 +26,19 @@ build/primitives/%/.built: $(SOURCES) build/.python
 	$(PYTHON) designs/primitives/testcells.py $* build/primitives/$*
 	touch $@
 
+# schematics netlisted by xschem with the kit's xschemrc, the top cell as a subcircuit
+reference: $(foreach kit,$(KITS),build/reference/$(kit)/reference.spice)
+
+build/reference/%/reference.spice: designs/reference/%/reference.sch
+	@mkdir -p $(@D)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt reference ' $@ || { echo "xschem wrote no subcircuit into $@" >&2; rm -f $@; exit 1; }
+
+# the device tables and schematics are generated from the device characterisation and committed
+sizing: build/.python
+	$(foreach kit,$(KITS),$(PYTHON) -m sizing.reference $(kit) --table designs/reference/$(kit).toml && \
+		$(PYTHON) designs/reference/schematic.py $(kit) designs/reference/$(kit)/reference.sch;)
+
 # the primitive benches are generated from the test-cell schematics and committed
 decks: build/.python
 	$(foreach kit,$(KITS),$(PYTHON) benches/primitives/make_decks.py $(kit);)
@@ -31,7 +46,10 @@ decks: build/.python
 unit: build/.python
 	$(PYTHON) -m pytest -q
 
+# the regulator configurations hold the reference rows, which signoff sim runs on the schematic until the
+# regulator's own rows are built; here they are only read
 signoff: all
+	$(foreach kit,$(KITS),$(SIGNOFF) validate signoff/ldo_$(kit).toml &&) true
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config; status=$$?; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), and the findings from bringing kagen to SG13G2 (K1 to K8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), and the findings from building the reference (V1 to V8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -19,12 +19,12 @@ Findings of the design review
      - A reference whose CTAT part is a thick-oxide gate-source voltage moves about 35 mV (SKY130) and 45 mV (SG13G2) between tt and the slow or fast corners. That alone takes vdd1 out of 0.95 to 1.05 V.
      - high
      - The CTAT part is the emitter-base voltage of a vertical PNP (pnp_05v5, pnpMPA), summed in current mode with a PTAT current. The vdd1 error is budgeted, and the reference is chosen by a five-corner run of the reference alone before the amplifier is sized. The SG13G2 corners also set the HBT model corner.
-     - Not covered yet, because the reference is not built. The reference-alone run at the five corners and the crossings, and the vdd1 and vdd2 rows at every corner, will cover it.
+     - The reference alone, on the schematic: the rows ref_vref, ref_line and ref_current_line of the regulator configurations, run by ``signoff sim signoff/ldo_KIT.toml ref ref_startup --schematic`` at the five corners, and studies/reference at the crossings. On 2026-12-23 vref stayed within 14.4 mV of 1.0 V on SKY130 and 12.4 mV on SG13G2 over all of them (see the reference page). The vdd1 and vdd2 rows will cover the regulator once it is built.
    * - R2
      - At 1.5 V input and ss_cold there is no headroom for a PMOS cascode stacked on a PMOS diode, and the NMOS input pair accepts only a narrow common-mode range near 1.0 V on SKY130.
      - high
      - The reference has no stacked PMOS cascode, though a wide-swing cascode is allowed. Every branch is in the headroom budget. The amplifier compares vdd1 itself, brought in on the sense port, with a reference of about 1.0 V.
-     - Not covered yet, because the reference and amplifier are not built. A sweep of vin from 1.2 to 3.3 V at ss_cold must hold the reference current and voltage at 1.5 V within 1 % of their values at 2.4 V, and the vdd1 row covers 1.5 V input.
+     - For the reference, the rows ref_line and ref_current_line (1.5 V against 2.4 V input, at every corner, not only ss_cold) in the same runs. On 2026-12-23 the worst shifts were 0.081 % and 0.180 % on SKY130 at ss_cold with low resistors, and under 0.01 % on SG13G2. The amplifier is not built yet, and the vdd1 row will cover 1.5 V input once it is.
    * - R3
      - The extracted regulator has only vin, vdd1, vdd2 and vss as ports, so the loop bench has nowhere to open the loop.
      - medium
@@ -190,3 +190,58 @@ K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were fo
      - low
      - The p-tap enclosure is 0.03 um (pSD.c1). The pSD space to N+ Activ cites pSD.d and pSD.j1, because an NFET gate ends on the Activ edge. The thin-oxide lengths cite Gat.a1 and Gat.a2.
      - The drc check of signoff/primitives_sg13g2.toml after the change.
+
+Findings from building the reference
+------------------------------------
+
+These were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The plan budgets 5 mV of vdd1 error for PNP and resistor mismatch in the reference and nothing for its transistors. With 10/2 PMOS mirrors and 10/2 pair units, 40 fixed-seed samples at tt gave a vref sigma of 58 mV on SKY130 and 26 mV on SG13G2, almost all from the subthreshold PMOS mirrors.
+     - high
+     - The mirrors have 0.1 V of source degeneration in xhigh or rhigh poly, and the mirror and pair devices are larger (SKY130 mirror 16/6, SG13G2 10/3, pair units 20/4). The sigma is now 10.3 mV on SKY130 and 7.1 mV on SG13G2. That is still above the 5 mV budget, and on SKY130 three sigma of the reference alone (31 mV) is above the 30 mV of the vdd1_3sigma stretch row. Larger mirrors slow the start-up past 50 us at ss_cold, so no more area was spent.
+     - ``signoff sim signoff/ldo_KIT.toml ref --schematic --corner tt --samples 40`` (reference page). Not met: vdd1_mismatch and vdd1_3sigma stand in signoff/pending with the reference's figure.
+   * - V2
+     - An operating point of the reference can land in the zero-current state, because the start-up circuit has no dc path. The first ref bench, an ``op``, printed vref = 0.1 mV at ss_hot and 1.5 V after a sizing change.
+     - medium
+     - The ref bench is a transient from power-up that holds 2.4 V, 1.5 V and the row's input for 300 us each and reads vref at the end of each.
+     - benches/reference.sp, in every run above.
+   * - V3
+     - ngspice applies no temperature coefficient to res_xhigh_po, because its body is a behavioural resistor, while the model card states tc1 = -2.47e-3. The hand sizing first used the card and missed the simulated currents by 15 % at -40 and 85 C.
+     - medium
+     - The sizing follows the simulation on SKY130. Silicon that follows the card would draw about 17 % more current at 85 C than simulated, which puts the reference's iq at ff_hot near 0.32 uA against its 0.40 uA share.
+     - tests/test_sizing.py holds both kits' resistors to ngspice at one point, and the hand figures of the reference page to the schematic at the corners.
+   * - V4
+     - A start-up that pulls the mirror gate to ground, released by the pair's gate voltage, took vref to 1.35 V at 1.5 V input and 2.9 V at 3.3 V input before it settled, and the regulator follows vref at start-up.
+     - high
+     - The start-up only lifts the NMOS cascode gate through a weak PMOS (0.5/8) held on by a capacitor, and the mirror gate releases it once the mirrors conduct. The highest vref on the way up is now 1.04 V.
+     - The rows ref_startup and ref_peak at 1.5 and 3.3 V input at every corner.
+   * - V5
+     - On SG13G2 a 1 us step of the input to 3.3 V at ss_cold leaves the mirror gate 0.9 V below the input, so a release device sized like SKY130's (4/1) turned on at once and the reference took 152 us to start.
+     - medium
+     - The SG13G2 release device is 1/4, so the lag alone cannot charge the kick capacitor before the mirrors conduct. A weaker one (0.5/8) held the kick too long at ff_hot and 3.3 V, and vref peaked at 1.063 V.
+     - The row ref_startup at 3.3 V input.
+   * - V6
+     - With trapezoidal integration the current of the source on the iref port rang by 6 % at tt on SG13G2 long after the reference had settled, which read as a 6 % line shift.
+     - low
+     - Both reference benches set ``.option method=gear``.
+     - The row ref_current_line.
+   * - V7
+     - The SG13G2 schematic first gave 20 um devices as one finger, past the 10 um that the model files state, where kagen would draw two.
+     - low
+     - The SG13G2 schematic gives ng so that each finger holds at most 10 um, and the characterisation runs the same devices.
+     - tests/test_sizing.py holds every transistor of both tables to its model's stated range.
+   * - V8
+     - The pair voltage characterised with the eight units' drains at their gate voltage put vref 8.5 mV low at tt on SKY130 against the hand figure, because the units work 0.2 V lower under their cascodes.
+     - low
+     - The characterisation measures the pair as built, under cascodes whose gates are the cascode drop above the unit's gate. Hand and schematic now agree within 0.1 mV at tt on both kits.
+     - studies/devices and the second-source table of the reference page.

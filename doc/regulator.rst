@@ -24,7 +24,7 @@ A PMOS pass device from vin to vdd1 is driven by a single-stage error amplifier 
 
 The amplifier compares vdd1 itself, brought in on the sense port, with a reference of about 1.0 V. At 1.5 V input and ss_cold the input pair works only for a common mode near 1.0 V, so no divider sits between vdd1 and the amplifier. The sense port is joined to vdd1 in the tile and in every bench except the loop bench, which opens the loop there. A user can also sense vdd1 at the load.
 
-A subthreshold self-biased current reference biases the amplifier and the voltage reference. Its current is I = n V_T ln(Q) / R, where Q is the ratio of the two NMOS widths and R is the reference resistor. It has no stacked PMOS cascode, because that does not fit in the headroom at 1.5 V input. The voltage reference sums a PTAT current and the emitter-base voltage of a vertical PNP in current mode into a resistor. A start-up circuit pulls the reference out of its zero-current state and then turns off.
+A subthreshold self-biased current reference biases the amplifier and the voltage reference. Its current is I = n V_T ln(Q) / R, where Q is the ratio of the two NMOS widths and R is the reference resistor. It has no stacked PMOS cascode, because that does not fit in the headroom at 1.5 V input. The voltage reference sums a PTAT current and the emitter-base voltage of a vertical PNP in current mode into a resistor. A start-up circuit pulls the reference out of its zero-current state and then turns off. The reference is built as a schematic on both kits and has its own page in this manual.
 
 The divider sets vdd2 = vdd1 R_bottom / (R_top + R_bottom) with equal halves. The plan's estimate for the divider is 4 Mohm in total, drawing about 0.25 uA. A diode stack clamps vin before it reaches the regulator, and its leakage at 3.3 V counts in the quiescent current. MIM decoupling on vdd1 and vdd2 is stacked over the circuit and sized for each kit at its low-capacitance corner. The plan's estimate is about 267 pF on SKY130 and about 230 pF on SG13G2, where the kit table holds the MIM area to about 170000 um2 to meet rule MIM.gR. A double guard ring, an inner P+ tap ring and an outer N-well ring, surrounds the amplifier and the reference.
 

@@ -1,0 +1,222 @@
+import math
+import pathlib
+
+import pytest
+
+from sizing import reference
+from sizing.kits import KITS, SizingError, kit_figures
+from sizing.reference import Figures
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+
+
+# the current equation by hand: V_T = 8.617333e-5 * 300.15 = 25.865 mV, ln 8 = 2.0794
+
+def test_current_against_hand():
+    assert reference.reference_current(1.5, 27.0, 8, 2e6) == pytest.approx(1.5 * 0.025865 * 2.0794 / 2e6, rel=1e-4)
+    assert reference.reference_current(1.5, 27.0, 8, 2e6) == pytest.approx(40.34e-9, rel=1e-3)
+
+
+def test_current_scales_with_one_over_r_and_with_n():
+    base = reference.reference_current(1.0, 27.0, 8, 1e6)
+    assert reference.reference_current(1.0, 27.0, 8, 2e6) == pytest.approx(base / 2)
+    assert reference.reference_current(2.0, 27.0, 8, 1e6) == pytest.approx(base * 2)
+
+
+def test_current_is_ptat():
+    cold = reference.reference_current(1.2, -40.0, 8, 1e6)
+    hot = reference.reference_current(1.2, 85.0, 8, 1e6)
+    assert hot / cold == pytest.approx((85 + 273.15) / (-40 + 273.15), rel=1e-9)
+
+
+def test_slope_factor_inverts_the_pair_voltage():
+    voltage = reference.pair_voltage(1.37, 27.0, 8)
+    assert reference.slope_factor(voltage, 27.0, 8) == pytest.approx(1.37)
+
+
+@pytest.mark.parametrize("n", [0.49, 3.01])
+def test_slope_factor_just_outside_is_refused(n):
+    with pytest.raises(SizingError, match=f"n = {n}"):
+        reference.reference_current(n, 27.0, 8, 1e6)
+
+
+@pytest.mark.parametrize("n", [0.5, 3.0])
+def test_slope_factor_at_its_ends_is_taken(n):
+    assert reference.reference_current(n, 27.0, 8, 1e6) > 0
+
+
+@pytest.mark.parametrize("ratio", [1, 0.5])
+def test_ratio_of_one_or_less_is_refused(ratio):
+    with pytest.raises(SizingError, match=f"ratio = {ratio}"):
+        reference.reference_current(1.4, 27.0, ratio, 1e6)
+
+
+def test_ratio_just_above_one_is_taken():
+    assert reference.reference_current(1.4, 27.0, 1.001, 1e6) > 0
+
+
+@pytest.mark.parametrize("resistance", [0, -1e6])
+def test_resistance_not_above_zero_is_refused(resistance):
+    with pytest.raises(SizingError, match="resistance"):
+        reference.reference_current(1.4, 27.0, 8, resistance)
+
+
+@pytest.mark.parametrize("temp", [-273.15, 200.01])
+def test_temperature_just_outside_is_refused(temp):
+    with pytest.raises(SizingError, match="temp"):
+        reference.thermal_voltage(temp)
+
+
+def test_temperature_at_its_top_is_taken():
+    assert reference.thermal_voltage(200.0) == pytest.approx(8.617333262e-5 * 473.15)
+
+
+def test_reference_voltage_against_hand():
+    # 40 / 48 of (0.6 V + 80 nA * 8 Mohm) = 0.8333 * 1.24 V
+    assert reference.reference_voltage(80e-9, 0.6, 40e6, 8e6) == pytest.approx(1.03333, rel=1e-5)
+
+
+def test_reference_voltage_refuses_a_missing_resistor():
+    with pytest.raises(SizingError, match="r4"):
+        reference.reference_voltage(80e-9, 0.6, 0, 8e6)
+
+
+# the kits' resistors against ngspice: rhigh w=0.5u l=100u gave 324130 ohm at res_typ, 27 C,
+# and res_xhigh_po_0p35 l=100 gave 737381 ohm at the typical sheet, 25 C (operating points, see doc/reference.rst)
+
+def test_sg13g2_resistor_against_ngspice():
+    assert kit_figures("sg13g2")["resistor"].resistance(100.0) == pytest.approx(324130, rel=2e-4)
+
+
+def test_sky130_resistor_against_ngspice():
+    assert kit_figures("sky130")["resistor"].resistance(100.0) == pytest.approx(737381, rel=2e-4)
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_resistor_length_round_trip(kit):
+    resistor = kit_figures(kit)["resistor"]
+    assert resistor.resistance(resistor.length(5e6)) == pytest.approx(5e6)
+
+
+def test_resistor_below_its_heads_is_refused():
+    with pytest.raises(SizingError, match="heads"):
+        kit_figures("sky130")["resistor"].length(100.0)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(SizingError, match="nokit"):
+        kit_figures("nokit")
+
+
+# reading the characterisation
+
+def test_garbled_table_is_refused():
+    with pytest.raises(SizingError, match="garbled.csv:3"):
+        reference.read_figures("sky130", CASES / "garbled.csv")
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        reference.read_figures("sky130", tmp_path / "none.csv")
+
+
+def test_table_without_the_design_devices_is_refused():
+    with pytest.raises(SizingError, match="no pair voltage or no emitter-base"):
+        reference.read_figures("sky130", CASES / "other_devices.csv")
+
+
+def test_interpolation_is_linear_in_log_current():
+    figures = Figures("sky130", pair={("tt", 27.0): [(10e-9, 0.070), (40e-9, 0.080)]})
+    assert figures.pair_voltage("tt", 27, 20e-9) == pytest.approx(0.075)
+
+
+@pytest.mark.parametrize("points", [[(10e-9, 0.070), (40e-9, 0.080)], [(40e-9, 0.080), (10e-9, 0.070)]])
+def test_interpolation_takes_points_in_either_order(points):
+    figures = Figures("sky130", pair={("tt", 27.0): points})
+    assert figures.pair_voltage("tt", 27, 40e-9) == pytest.approx(0.080)
+
+
+@pytest.mark.parametrize("current", [9.9e-9, 40.1e-9])
+def test_current_just_outside_the_table_is_refused(current):
+    figures = Figures("sky130", pair={("tt", 27.0): [(10e-9, 0.070), (40e-9, 0.080)]})
+    with pytest.raises(SizingError, match="outside the characterised"):
+        figures.pair_voltage("tt", 27, current)
+
+
+# the sizing on ideal figures: a pair voltage exactly PTAT and an emitter-base voltage linear in temperature
+# and flat in current, so the PTAT gain is the ratio of the two slopes and vref at 27 C is the target
+
+def ideal_figures():
+    pair, emitter = {}, {}
+    for process in ("tt", "ss", "ff"):
+        for temp in (-40.0, 27.0, 85.0):
+            pair[(process, temp)] = [(amps, reference.pair_voltage(1.4, temp, 8)) for amps in (2.5e-9, 400e-9)]
+            emitter[(process, temp)] = [(amps, 0.60 - 0.002 * (temp - 27)) for amps in (1e-9, 1e-6)]
+    return Figures("sky130", pair=pair, emitter=emitter)
+
+
+def test_sizing_on_ideal_figures():
+    sizing = reference.size("sky130", ideal_figures())
+    thermal = 8.617333262e-5
+    gain = 0.002 / (1.4 * thermal * math.log(8))
+    assert sizing.n == pytest.approx(1.4)
+    assert sizing.r1 == pytest.approx(reference.pair_voltage(1.4, 27.0, 8) / 40e-9)
+    assert reference.DESIGN["outputs"] * sizing.r5 / sizing.r1 == pytest.approx(gain, rel=1e-6)
+    for name in ("tt", "ss_cold", "ff_hot"):
+        assert sizing.corners[name]["vref"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_sizing_current_falls_with_the_high_sheet():
+    sizing = reference.size("sky130", ideal_figures())
+    assert sizing.corners["ss_hot"]["current"] < sizing.corners["ff_hot"]["current"]
+    assert sizing.corners["ff_hot"]["current"] / sizing.corners["ss_hot"]["current"] == pytest.approx(2300 / 1700)
+
+
+# the committed device tables are what the sizing writes now
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_committed_table_is_rebuilt(kit):
+    assert (ROOT / "designs" / "reference" / f"{kit}.toml").read_text() == reference.table(reference.size(kit))
+
+
+# every transistor of the table lies where its model is stated to hold, and kagen can draw it
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_every_transistor_is_in_its_model_range(kit):
+    import tomllib
+    import kagen
+    devices = kagen.kit(kit).devices
+    table = tomllib.loads((ROOT / "designs" / "reference" / f"{kit}.toml").read_text())
+    checked = 0
+    for name, entry in table.items():
+        if isinstance(entry, dict) and entry.get("device") in devices:
+            device = devices[entry["device"]]
+            finger = entry["w"] / reference.fingers(kit, entry["w"])
+            assert device.w_model[0] <= finger <= device.w_model[1], name
+            assert device.l_model[0] <= entry["l"] <= device.l_model[1], name
+            checked += 1
+    assert checked >= 7
+
+
+# the hand figures against the schematic, from the committed crossing study at the locked corners, 2.4 V
+
+def schematic_figures(kit):
+    import csv
+    with open(ROOT / "studies" / "reference" / f"{kit}.csv") as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        return {row["crossing"]: (float(row["vref_v"]), float(row["iref_na"]) * 1e-9) for row in rows
+                if row["kind"] == "locked" and row["bench"] == "ref" and float(row["vdd"]) == 2.4}
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_hand_sizing_against_the_schematic(kit):
+    sizing = reference.size(kit)
+    simulated = schematic_figures(kit)
+    assert sorted(simulated) == sorted(sizing.corners)
+    vref, current = simulated["tt"]
+    assert sizing.corners["tt"]["vref"] == pytest.approx(vref, abs=1e-3)
+    assert sizing.corners["tt"]["current"] == pytest.approx(current, rel=0.01)
+    for name, (vref, current) in simulated.items():
+        assert sizing.corners[name]["vref"] == pytest.approx(vref, abs=5e-3), name
+        assert sizing.corners[name]["current"] == pytest.approx(current, rel=0.02), name
