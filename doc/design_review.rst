@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), and the findings from building the reference (V1 to V8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), and the findings from building the reference (V1 to V13). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -194,7 +194,7 @@ K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were fo
 Findings from building the reference
 ------------------------------------
 
-These were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies.
+V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +245,28 @@ These were found while sizing and simulating the reference alone on both kits, b
      - low
      - The characterisation measures the pair as built, under cascodes whose gates are the cascode drop above the unit's gate. Hand and schematic now agree within 0.1 mV at tt on both kits.
      - studies/devices and the second-source table of the reference page.
+   * - V9
+     - The start-up rests on one capacitive kick. On a 10 ms input ramp to 1.5 V at ff_hot the SKY130 kick capacitor charges on the way up and the reference starts 1114.5 us after the ramp ends. Ramps of 70 to 300 ms at the cold corners and a brown-out from 3.3 V to 0 V and back leave SKY130 off for 800 us to 147 ms.
+     - high
+     - Not fixed. A start-up that holds without a kick needs a current that does not come from the reference (a resistor of hundreds of megohms, or a native device, which SG13G2 does not have), and none is designed yet.
+     - The row ref_ramp, missed on SKY130 and listed in signoff/pending. The brown-out and the longer ramps have no bench yet.
+   * - V10
+     - ref_startup compared vref only with its own final value. With the kick removed the reference never started, vref ended at 0.2 mV, and ref_startup still passed at two crossings.
+     - medium
+     - The row ref_final holds the final vref of the start-up bench to 0.97 to 1.03 V.
+     - The row ref_final at 1.5 and 3.3 V at every corner.
+   * - V11
+     - vref follows fast input steps. A step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 for about 4 us, and the step back dipped it to 0.63 V.
+     - medium
+     - Not fixed in the reference. What reaches vdd1 depends on the amplifier and the decoupling.
+     - Not covered yet. The regulator's line-step and PSRR benches will cover it.
+   * - V12
+     - Loads on the exported ports slow the start-up and move vref. 1 pF on ncas stretched the start-up to 94 to 99 us, 1 pF on nbias to 52 us, and 1 nA of dc load on vref, nbias or ncas moved vref by 6 to 9 mV.
+     - medium
+     - The ports take gates only, with the capacitance limits stated on the reference page.
+     - Not covered until the regulator's start-up bench runs with the amplifier on these ports.
+   * - V13
+     - The mismatch row runs at tt only. At ss_cold and 1.5 V, 40 samples of the SKY130 reference spread from 0.961 to 1.006 V, below 0.97 V.
+     - medium
+     - Not fixed. See V1.
+     - ``signoff sim signoff/ldo_sky130.toml ref --schematic --corner ss_cold --samples 40 --at vdd=1.5`` in the review. The locked mismatch rows run at tt.

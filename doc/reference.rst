@@ -22,6 +22,8 @@ The reference cell makes the bias current of the regulator and its reference vol
    * - ncas
      - gate of the pair's NMOS cascodes, for cascoded NMOS mirrors
 
+vref, nbias and ncas take gates only. In a review run, 1 pF on nbias stretched the start-up at ss_cold to 52 us, 1 pF on ncas to 94 to 99 us with vref peaking at 1.12 V, and 1 nA of dc load on any of the three moved vref by 6 to 9 mV. A user keeps the gate capacitance on nbias and ncas well under 1 pF, or the start-up rows must be run again with it.
+
 Circuit
 -------
 
@@ -228,8 +230,20 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - ref_startup.vref_peak_v
      - 1.05 V at most
      - 1.5, 3.3 V
+   * - ref_final
+     - ref_startup.vref_final_v
+     - 0.97 to 1.03 V, so that a reference that never starts cannot pass ref_startup
+     - 1.5, 3.3 V
+   * - ref_ramp
+     - ref_ramp.ramp_start_us
+     - 50 us at most after the end of a 10 ms ramp of the input, 0 where the reference is up before
+     - 1.5, 3.3 V
+   * - ref_vref_mismatch
+     - ref.vref_v
+     - 0.97 to 1.03 V in every one of 40 fixed-seed samples at tt
+     - 1.5, 3.3 V
 
-Every row is met on the schematic at every locked corner on both kits. The figures below come from the runs of 2026-12-23 (SKY130 and SG13G2 with the sizes above, ``--at vdd=1.5,2.4,3.3`` for the start-up). vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
+Every row is met on the schematic at every locked corner on both kits but one. ref_ramp is missed on SKY130 at ff_hot and 1.5 V, where the reference comes up 1114.5 us after the end of the ramp (``signoff sim signoff/ldo_sky130.toml ref_ramp --schematic``, 2026-12-23). On a slow ramp the mirror gate sits low from leakage at 85 C, MRELEASE charges the kick capacitor on the way up, and the kick never acts, so only leakage starts the reference. The row stands in signoff/pending. The figures below come from the runs of 2026-12-23 (SKY130 and SG13G2 with the sizes above, ``--at vdd=1.5,2.4,3.3`` for the start-up). vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -323,6 +337,8 @@ Every row is met on the schematic at every locked corner on both kits. The figur
      - 15.8
      - 1.0103
 
+The bench ref_ramp (benches/reference_ramp.sp) ramps vin from 0 V in 10 ms and gives the time after the end of the ramp until vref stays within 0.97 to 1.03 V.
+
 At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08 % of their values at 2.4 V on SKY130, and within 0.004 % and 0.001 % on SG13G2, against the 1 % asked. The cell draws at most 0.277 uA on SKY130 and 0.371 uA on SG13G2, at ff_hot and 3.3 V, against 0.40 uA. The SG13G2 figure leaves 7 % of margin.
 
 Crossings
@@ -408,6 +424,10 @@ What is open
 ------------
 
 - The reference has no layout. Its drc, lvs and pex items and its rows stand in signoff/pending for both kits.
-- The regulator configurations are not run in CI yet, because the regulator, ROM and tile they also hold are not built. Their reference rows are judged by ``signoff sim`` only, and a change that breaks them does not fail CI. tests/test_crossings.py runs ``signoff sim`` at the locked corners and fails when the study's committed figures no longer match the schematic.
+- The start-up rests on one capacitive kick. Besides the 10 ms ramp of ref_ramp, a review run found SKY130 still off 300 us after ramps of 70 to 300 ms at the cold corners (leakage started it 27 to 147 ms later), and still off 800 us after a brown-out from 3.3 V to 0 V and back to 1.5 V at ss_cold. SG13G2 started on ramps of 1 ms to 1 s, except one run that ngspice stopped in the PNP model (20 ms at ss_cold with bcs resistors). A start-up that holds the reference up without a kick needs a current that does not come from the reference, and none is designed yet.
+- vref follows fast input steps for a few microseconds, since nothing filters it. In a review run a step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 and 1.14 V on SG13G2, and the step back dipped it to 0.63 V and 0.85 V. The regulator's line-step and PSRR benches will judge what reaches vdd1.
+- Mismatch was run at tt only, as the locked mismatch rows ask. At ss_cold and 1.5 V a review run of 40 samples gave 0.961 to 1.006 V on SKY130, below 0.97 V.
+- The SG13G2 reference current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
+- The regulator configurations are not run in CI yet, because the regulator, ROM and tile they also hold are not built, and their reference rows are judged by ``signoff sim`` only. In CI, tests/test_crossings.py runs ``signoff sim`` at the locked corners and fails when the study's committed figures no longer match the schematic, and it holds the committed crossings to the reference's rows. A change to the schematic therefore fails CI until the study is run again, but the rows at the locked corners gate CI only through that comparison.
 - The mismatch of vref is above the plan's budget on both kits (see Mismatch).
 - The ref bench holds iref at 1.0 V. A run with 0.5 V there at ff_cold and ff_hot, 3.3 V, moved the current by less than 0.01 %. Lower voltages were not run.

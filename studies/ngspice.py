@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import pathlib
@@ -88,3 +89,22 @@ def run(folder, deck, init, names, where):
     if result.returncode:
         raise StudyError(f"{where}: ngspice exit code {result.returncode}")
     return values
+
+
+def read_table(path):
+    """the rows of a study's table, past its comment lines"""
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def write_table(rows, path, comment, fields):
+    """a study's table, written whole or not at all"""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "w", newline="") as handle:
+        handle.write(f"# {comment}\n")
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+    partial.replace(path)

@@ -246,7 +246,7 @@ def signoff_values(request, tmp_path_factory):
     subprocess.run(["make", "-f", str(ROOT / "Makefile"), f"build/reference/{kit}/reference.spice"], cwd=root,
                    check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     run = subprocess.run(["signoff", "sim", f"signoff/ldo_{kit}.toml", "ref", "ref_startup", "--schematic",
-                          "--out", "out", "-j", "4"], cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                          "--samples", "0", "--out", "out", "-j", "4"], cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     # exit code 1 is a missed row, which the comparison doesn't mind
     assert run.returncode in (0, 1), run.stdout[-2000:]
     with open(root / "out" / "spec" / "values.csv") as handle:
@@ -272,3 +272,21 @@ def test_locked_corners_agree_with_signoff(signoff_values, row, figure, toleranc
     assert set(theirs) <= set(ours)
     differing = {key: (ours[key], value) for key, value in theirs.items() if abs(ours[key] - value) > tolerance}
     assert differing == {}, f"studies/reference/{kit}.csv against signoff sim; rerun the study if the reference changed"
+
+
+# the crossings against the reference's rows, which signoff judges at the locked corners only
+
+@pytest.mark.parametrize("kit", KITS)
+def test_crossings_meet_the_reference_rows(kit):
+    rows = [row for row in TABLES[kit] if row["kind"] == "crossing"]
+    assert [line for line in crossings.summary(rows, kit) if "missed" in line] == []
+
+
+@pytest.mark.parametrize("vref, missed", [(0.9699, True), (0.9701, False), (1.0301, True), (1.0299, False)])
+def test_summary_finds_a_vref_just_past_its_limits(vref, missed):
+    rows = [dict(row, crossing="made_up") for row in TABLES["sky130"] if row["crossing"] == "tt"]
+    for row in rows:
+        if row["bench"] == "ref" and row["vdd"] == "1.5":
+            row["vref_v"] = repr(vref)
+    found = [line for line in crossings.summary(rows, "sky130") if line.startswith("ref_vref: missed")]
+    assert bool(found) == missed
