@@ -1,7 +1,5 @@
 import dataclasses
 import importlib.util
-import itertools
-import math
 import pathlib
 import re
 import tomllib
@@ -14,6 +12,8 @@ from kagen import KagenError
 from kagen.primitives import pnp
 from kagen.primitives.ring import tap_width
 from kagen.shapes import new_layout
+
+from geometry import cut_space, drawn
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -39,24 +39,11 @@ SKY130_MODELS = (r"models cover 0\.68 x 0\.68 um \(sky130_fd_pr__pnp_05v5_W0p68L
                  r"3\.4 x 3\.4 um \(sky130_fd_pr__pnp_05v5_W3p40L3p40\) only")
 
 
-def drawn(block, layer):
-    index = block.layout.layer(*block.kit.layer(layer))
-    return db.Region(block.cell.begin_shapes_rec(index)).merged()
-
 
 def texts(block, layer):
     index = block.layout.layer(*block.kit.layer(layer))
     return [shape.text_string for shape in block.cell.shapes(index).each(db.Shapes.STexts)]
 
-
-def cut_space(block, layer):
-    boxes = [polygon.bbox() for polygon in drawn(block, layer).each()]
-    least = math.inf
-    for a, b in itertools.combinations(boxes, 2):
-        dx = max(0, b.left - a.right, a.left - b.right)
-        dy = max(0, b.bottom - a.top, a.bottom - b.top)
-        least = min(least, math.hypot(dx, dy))
-    return least
 
 
 def emitters(block):

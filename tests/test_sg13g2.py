@@ -1,5 +1,3 @@
-import itertools
-import math
 
 import klayout.db as db
 import pytest
@@ -9,6 +7,8 @@ from kagen import KagenError
 from kagen.primitives import guard_ring, mos, resistance, via_stack
 from kagen.primitives.ring import tap_width
 from kagen.shapes import new_layout
+
+from geometry import cut_space, drawn
 
 DEVICES = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"]
 
@@ -39,25 +39,11 @@ def layout():
     return new_layout()
 
 
-def drawn(block, layer):
-    index = block.layout.layer(*block.kit.layer(layer))
-    return db.Region(block.cell.begin_shapes_rec(index)).merged()
-
 
 def device_diffusion(block):
     """the diffusion of the device itself, without its tap ring"""
     return db.Region([polygon for polygon in drawn(block, "diff").each() if polygon.holes() == 0])
 
-
-def cut_space(block, layer):
-    """least corner-to-corner distance between two cuts of a layer, in nm"""
-    boxes = [polygon.bbox() for polygon in drawn(block, layer).each()]
-    least = math.inf
-    for a, b in itertools.combinations(boxes, 2):
-        dx = max(0, b.left - a.right, a.left - b.right)
-        dy = max(0, b.bottom - a.top, a.bottom - b.top)
-        least = min(least, math.hypot(dx, dy))
-    return least
 
 
 # limits of w and l
