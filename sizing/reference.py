@@ -35,7 +35,8 @@ SIZES = {
     "kick_cap": (6.0, 6.0),
 }
 
-# the mirror of SG13G2 is smaller: its matching holds with less area, and the start-up at ss_cold is slower there
+# SG13G2: a smaller mirror, whose matching holds with less area and which starts faster at ss_cold; a bias diode
+# within the model's 10 um length; a weaker release, which the lag of the mirror gate on a fast step cannot trip
 KIT_SIZES = {"sg13g2": {"mirror": (10.0, 3.0), "bias": (0.3, 10.0), "release": (1.0, 4.0)}}
 
 
@@ -48,6 +49,7 @@ def fingers(kit, width):
     """gate fingers of a device of this total width, each within the model's stated width"""
     widest = kit_figures(kit)["finger"]
     return max(1, math.ceil(round(width / widest, 6)))
+
 
 LIMITS = {"n": (0.5, 3.0), "temp": (-273.15, 200.0)}
 
@@ -218,7 +220,8 @@ def size(kit, figures=None, design=None):
     for name, process, temp, sheet in _corner_list(kit):
         vr, amps, scale = ptat(process, temp, sheet)
         veb = _emitter(figures, _hbt(kit, process), temp, target, r5 * scale)
-        corners[name] = {"vref": share * (veb + gain * vr), "current": amps,
+        vref = reference_voltage(outputs * amps, veb, r4 * scale, r5 * scale)
+        corners[name] = {"vref": vref, "current": amps,
                          "iq": (design["branches"] + outputs) * amps, "veb": veb, "pair": vr}
 
     ohms = {"r1": r1, "r4": r4, "r5": r5, "rc": design["cascode_drop"] / current,
