@@ -194,7 +194,7 @@ K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were fo
 Findings from building the reference
 ------------------------------------
 
-V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners.
+V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners, on 2026-12-23. The review's decks are not kept in the tree. Only V9's 10 ms ramp has a bench here (ref_ramp).
 
 .. list-table::
    :header-rows: 1

@@ -427,6 +427,7 @@ What is open
 - The start-up rests on one capacitive kick. Besides the 10 ms ramp of ref_ramp, a review run found SKY130 still off 300 us after ramps of 70 to 300 ms at the cold corners (leakage started it 27 to 147 ms later), and still off 800 us after a brown-out from 3.3 V to 0 V and back to 1.5 V at ss_cold. SG13G2 started on ramps of 1 ms to 1 s, except one run that ngspice stopped in the PNP model (20 ms at ss_cold with bcs resistors). A start-up that holds the reference up without a kick needs a current that does not come from the reference, and none is designed yet.
 - vref follows fast input steps for a few microseconds, since nothing filters it. In a review run a step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 and 1.14 V on SG13G2, and the step back dipped it to 0.63 V and 0.85 V. The regulator's line-step and PSRR benches will judge what reaches vdd1.
 - Mismatch was run at tt only, as the locked mismatch rows ask. At ss_cold and 1.5 V a review run of 40 samples gave 0.961 to 1.006 V on SKY130, below 0.97 V.
+- The figures above marked as from a review run come from decks that the review ran on copies of the schematics outside the tree, on 2026-12-23. Those decks are not kept, so the figures cannot be made again from the tree.
 - The SG13G2 reference current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
 - The regulator configurations are not run in CI yet, because the regulator, ROM and tile they also hold are not built, and their reference rows are judged by ``signoff sim`` only. In CI, tests/test_crossings.py runs ``signoff sim`` at the locked corners and fails when the study's committed figures no longer match the schematic, and it holds the committed crossings to the reference's rows. A change to the schematic therefore fails CI until the study is run again, but the rows at the locked corners gate CI only through that comparison.
 - The mismatch of vref is above the plan's budget on both kits (see Mismatch).
