@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KITS := sky130 sg13g2
-CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml
+CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/ldo_sky130.toml signoff/ldo_sg13g2.toml
 SOURCES := $(wildcard kagen/*.py kagen/*/*.py) designs/primitives/testcells.py
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -46,10 +46,7 @@ decks: build/.python
 unit: build/.python
 	$(PYTHON) -m pytest -q
 
-# the regulator configurations hold the reference rows, which signoff sim runs on the schematic until the
-# regulator's own rows are built; here they are only read
 signoff: all
-	$(foreach kit,$(KITS),$(SIGNOFF) validate signoff/ldo_$(kit).toml &&) true
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config; status=$$?; \

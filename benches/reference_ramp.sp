@@ -1,27 +1,28 @@
-* reference alone: time from the end of a 10 ms ramp of the input to {vdd}, all nodes at 0 V, until vref stays within
-* 0.97 to 1.03 V, the start of a reference whose kick capacitor may have charged on the way up
+* reference alone: vin ramped linearly from 0 V to {vdd} in {ramp_time} s with every node at 0 V; time from vin first reaching 1.5 V until vref stays within 0.97 to 1.03 V, and 0 where it is there already
 xdut vin 0 vref iref nbias ncas reference
-vin vin 0 pwl(0 0 10m {vdd} 12m {vdd})
+vin vin 0 pwl(0 0 {ramp_time} {vdd})
 vout iref 0 1.0
 
+* a slow ramp holds a million points at a 1 us step, so the deck steps at 10 us and finds the start with a measure
 .option method=gear
+.tran 10u {ramp_time + 1m} 0 10u uic
 
 .control
-tran 1u 12m uic
-let inside = abs(v(vref) - 1.0) le 0.03
-let index = length(time) - 1
-while index > 0
-  if inside[index] = 0
-    break
-  end
-  let index = index - 1
+save vin vref
+run
+meas tran t_input when v(vin)=1.5 rise=1
+let distance = abs(v(vref) - 1.0)
+let vref_final_v = v(vref)[length(v(vref)) - 1]
+if distance[length(distance) - 1] gt 0.03
+  * never settled: the time to the end of the run
+  let ramp_start_us = (time[length(time) - 1] - t_input) * 1e6
+else
+  meas tran t_settled when distance=0.03 cross=last
+  let ramp_start_us = (t_settled - t_input) * 1e6
 end
-let ramp_start_us = (time[index] - 10m) * 1e6
-* a reference that is up before the ramp ends counts as 0
 if ramp_start_us < 0
   let ramp_start_us = 0
 end
-let vref_final_v = v(vref)[length(v(vref)) - 1]
 print ramp_start_us vref_final_v
 .endc
 .end

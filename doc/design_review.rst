@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), and the findings from building the reference (V1 to V13). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V14), and the findings of the review of the reference's new start-up and mismatch shares (B2, B3 and B5; B1 and B4 come with the parts that they concern). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -53,7 +53,7 @@ Findings of the design review
    * - R8
      - The feedback_open fault leaves the amplifier gate floating. The SG13G2 operating point is then singular, and the fault shows up as a simulator failure instead of a failed row.
      - medium
-     - The configuration sets rshunt=1e12 in its [spice] options, which adds at most 3.3 pA at a node.
+     - The fault's own patch will add the shunt it needs. No [spice] option of the configuration puts rshunt on every node, because that would add a picoampere start current to every run of the reference (B2).
      - Not covered yet, because the SG13G2 regulator and its faults are not built. The fault must run at five corners with no singular matrix and give vdd1 within 50 mV of vin.
    * - R9
      - About 300 pF of cap_cmim needs about 200000 um2, above the 174800 um2 that rule MIM.gR allows on SG13G2. The droop budget also used typical capacitance.
@@ -194,7 +194,7 @@ K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were fo
 Findings from building the reference
 ------------------------------------
 
-V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners, on 2026-12-23. The review's decks are not kept in the tree. Only V9's 10 ms ramp has a bench here (ref_ramp).
+V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners, on 2026-12-23. The review's decks are not kept in the tree. V9's ramps and brown-outs now have benches of their own (ref_ramp and ref_brownout). V14 was found while sizing the present start-up.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +248,8 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
    * - V9
      - The start-up rests on one capacitive kick. On a 10 ms input ramp to 1.5 V at ff_hot the SKY130 kick capacitor charges on the way up and the reference starts 1114.5 us after the ramp ends. Ramps of 70 to 300 ms at the cold corners and a brown-out from 3.3 V to 0 V and back leave SKY130 off for 800 us to 147 ms.
      - high
-     - Not fixed. A start-up that holds without a kick needs a current that does not come from the reference (a resistor of hundreds of megohms, or a native device, which SG13G2 does not have), and none is designed yet.
-     - The row ref_ramp, missed on SKY130 and listed in signoff/pending. The brown-out and the longer ramps have no bench yet.
+     - The kick is gone. A copy of the mirror current lifts a node that a resistor of 250 Mohm (SKY130) or 280 Mohm (SG13G2) holds at ground, and while the node is low two long PMOS devices inject current into ncas and nbias. Nothing in the path holds charge or latches, so it injects again whenever the copy is absent (reference page, section Start-up).
+     - The rows ref_ramp (10 ms), ref_ramp_slow (100 ms), ref_ramp_slow_1s (1 s, at ss_cold and ff_hot) and ref_brownout, run by ``signoff run signoff/ldo_KIT.toml`` in CI on both kits, and the dc sweep of studies/reference/startup.py.
    * - V10
      - ref_startup compared vref only with its own final value. With the kick removed the reference never started, vref ended at 0.2 mV, and ref_startup still passed at two crossings.
      - medium
@@ -270,3 +270,38 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
      - medium
      - Not fixed. See V1.
      - ``signoff sim signoff/ldo_sky130.toml ref --schematic --corner ss_cold --samples 40 --at vdd=1.5`` in the review. The locked mismatch rows run at tt.
+   * - V14
+     - The start-up's hold resistor carries a capacitance to the substrate that the kit's model puts half at each end. Drawn as one device, that half sat on the node that the copy has to lift, the injection ran on after the reference was up, and vref peaked at up to 1.42 V on SKY130 and 1.51 V on SG13G2 after a 1 us step to 3.3 V. These came from design runs on copies of the schematic outside the tree, on 2026-12-23, whose decks are not kept.
+     - high
+     - The schematic gives the hold resistor as ten segments in series, as its layout will be, so that the first segment isolates the rest of the capacitance. vref now peaks at 1.010 V on SKY130 and 1.017 V on SG13G2 at the locked corners, and at 1.033 and 1.018 V over the crossings (ref_peak, 1.05 V).
+     - The row ref_peak on the schematic. The extracted netlist decides it, because the layout's capacitance along the resistor replaces the model's.
+
+Findings of the review of the start-up and mismatch change
+-----------------------------------------------------------
+
+One reviewer, who had the requirements, the plan, the reference as first built and a probe of its start-up, worked the change for a sensing start-up and the new vdd1 shares through with short ngspice runs on the built schematics. The budget sums, the amplifier's share, the off-state leakage of a start-up path and the 50 us bound held. B1 (the mismatch share against the start-up at ss_cold) and B4 (the SG13G2 clamp window) come with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B2
+     - A run with a lower gmin cannot show that the start does not rest on picoamperes. Junction leakage stays, the SG13G2 PSP models keep their own gmin of 1e-15 S, and an rshunt of 1e12 ohm on every node would add 1.5 to 3.3 pA out of the mirror gate in every run.
+     - medium
+     - A copy of the ramp bench, benches/reference_leak.sp, plants 100 pA from vin into the mirror gate and 100 pA out of nbias and ncas, against the start. It must give the verdicts of the plain benches. rshunt moves into the feedback_open fault's own patch (R8).
+     - The row ref_start_leak, after a 1 us step and a 100 ms ramp to 1.5 and 3.3 V at ss_cold and ff_hot, on both kits in CI. The worst is 36.0 us on SKY130 and 33.1 us on SG13G2, both after the step at ss_cold (2026-12-23).
+   * - B3
+     - The slow rows did not fit CI. A 1 s ramp at a 1 us step took 1464 s and 1.19 GB of one core on SKY130, most of it a backward search over a million points, and six ramps at five corners, doubled by the leak copy, came to about 510 core minutes.
+     - medium
+     - The 1 s ramp runs at ss_cold and ff_hot only. The ramp, brown-out and leak benches step at 10 us and find the start with a measure. Each bench was timed on both kits before it joined CI, and a dc sweep of vin is the first look at the slow-ramp limit.
+     - One run of each bench on each kit, and a 1 us against a 10 us step, tabled on the reference page (section Start-up). The time of each sign-off run is printed by ``make test``.
+   * - B5
+     - A start-up path fed from vin draws most when cold (a pfet_g5v0d10v5 0.5/20 carries 2.53 uA at ff_cold against 1.78 uA at ff_hot), so a budget held at ff_hot understates it.
+     - low
+     - The start-up share is held at ff_cold and 3.3 V too, and ref_iq includes the start-up path. The path's running current is set by its hold resistor, sized for 18 nA at 3.3 V at the low-resistance corner and the end of the temperature range where the kit's card puts it lowest.
+     - The row ref_iq at every corner at 1.5, 2.4 and 3.3 V, and the running current of the path at every corner in studies/reference/startup.py (reference page, section Start-up).

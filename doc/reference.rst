@@ -22,7 +22,7 @@ The reference cell makes the bias current of the regulator and its reference vol
    * - ncas
      - gate of the pair's NMOS cascodes, for cascoded NMOS mirrors
 
-vref, nbias and ncas take gates only. In a review run, 1 pF on nbias stretched the start-up at ss_cold to 52 us, 1 pF on ncas to 94 to 99 us with vref peaking at 1.12 V, and 1 nA of dc load on any of the three moved vref by 6 to 9 mV. A user keeps the gate capacitance on nbias and ncas well under 1 pF, or the start-up rows must be run again with it.
+vref, nbias and ncas take gates only. In a review run with the first start-up, 1 pF on nbias stretched the start-up at ss_cold to 52 us, 1 pF on ncas to 94 to 99 us with vref peaking at 1.12 V, and 1 nA of dc load on any of the three moved vref by 6 to 9 mV. A user keeps the gate capacitance on nbias and ncas well under 1 pF, or the start-up rows must be run again with it.
 
 Circuit
 -------
@@ -31,7 +31,7 @@ The current reference is a unit NMOS (MNA, diode-connected) and Q = 8 units (MNB
 
 The voltage reference takes two copies of the reference current (MPO1 and MPO2) into vref. R4 runs from vref to ground and R5 from vref to the emitter of the PNP, whose base and collector are at ground. The node sums the copied current and the current V_EB / R5 in parallel resistors, so vref = R4 / (R4 + R5) (V_EB + 2 I R5). The PNP takes its own emitter current (vref - V_EB) / R5, about 45 nA on SKY130 and 53 nA on SG13G2 at tt.
 
-The start-up works without a dc path. A MIM capacitor (CKICK, 6 by 6 um) holds node sb at ground while vin rises, so a weak PMOS (MKICK) lifts ncas, and with it nbias, the pair and the mirrors. Once the mirrors conduct, their gate pg falls and turns on MRELEASE, which charges sb to vin and turns MKICK off. An earlier start-up that also pulled pg to ground took vref to 1.35 V at 1.5 V input and 2.9 V at 3.3 V before it settled (V4). MRELEASE is weaker on SG13G2 (1/4 against 4/1), since there pg lags a fast input step by 0.9 V and a strong MRELEASE released the kick before the reference had started (V5).
+The start-up senses the state with no current and holds no charge. MSENSE, a PMOS on the mirror gate pg without a source resistor, copies the reference current into node su, and RHOLD, ten poly segments in series, holds su at ground while no current flows. While su is low, two long PMOS devices from vin inject current: MINJC into ncas, and through RC into nbias, and MINJB into nbias directly. Once the copy carries more than RHOLD draws with su near vin, su rises to vin and both injectors turn off. Nothing in the path latches, so whenever the copy falls away RHOLD pulls su low and the injection starts again. The section Start-up below gives its sizing and figures. The first start-up, a kick capacitor released by pg, is described in V4, V5 and V9 of the design review.
 
 The device sizes are written by the hand sizing into designs/reference/KIT.toml, and designs/reference/schematic.py writes the schematic from that table. Both are generated and committed, and ``make sizing`` writes them again.
 
@@ -62,10 +62,14 @@ The device sizes are written by the hand sizing into designs/reference/KIT.toml,
      - MPBIAS
      - 0.5 / 16
      - 0.3 / 10
-   * - start-up
-     - MKICK, MRELEASE
-     - 0.5 / 8, 4 / 1
-     - 0.5 / 8, 1 / 4
+   * - start-up copy
+     - MSENSE
+     - 8 / 6
+     - 3.5 / 3
+   * - start-up injectors
+     - MINJC, MINJB
+     - 0.42 / 20, 0.42 / 14
+     - 0.3 / 10, 0.3 / 5
 
 .. list-table:: Resistors
    :header-rows: 1
@@ -88,6 +92,9 @@ The device sizes are written by the hand sizing into designs/reference/KIT.toml,
    * - RSA to RSO2, RSBIAS (six)
      - 2.5 Mohm, l = 339 um each
      - 2.5 Mohm, l = 772 um each
+   * - RHOLD1 to RHOLD10
+     - 250.4 Mohm in all, l = 3394 um each
+     - 279.8 Mohm in all, l = 8641 um each
 
 Sizing
 ------
@@ -101,6 +108,8 @@ which is equation 6 of "Design of UHF CMOS Front-ends for Near-field Communicati
 R1 is V_R / I at the design current of 40 nA. The PTAT term of vref is 2 I R5 = 2 V_R R5 / R1, so the sheet resistance and its temperature coefficient cancel in it. The sizing chooses R5 / R1 so that V_EB + 2 V_R R5 / R1 is equal at -40 and 85 C at tt, with V_EB taken at the emitter current that R5 sets, and then R4 / (R4 + R5) so that vref is 1.0 V at 27 C. The PTAT share of vref is 0.54 on SKY130 and 0.43 on SG13G2. The resistor lengths follow from each kit's model equations: on SKY130 the sheet of 2000 ohm over an effective width that the narrow-line term reduces to 0.271 um, plus two heads, and on SG13G2 the sheet of 1360 ohm over w - 0.08 um (the subcircuit and the r3_cmc card each take 0.04 um) plus 160 ohm for each end. The tests hold both to ngspice at one length (737381 ohm for l = 100 um of res_xhigh_po_0p35, 324130 ohm for rhigh, 0.5 by 100 um).
 
 ngspice applies no temperature coefficient to res_xhigh_po, although its card states tc1 = -2.47e-3, because the body is a behavioural resistor (V3). The sizing follows the simulation. Silicon that follows the card would carry about 17 % more current at 85 C than these runs show.
+
+Once the reference runs, the start-up node su sits within millivolts of vin, so the start-up path draws vin / R_hold through MSENSE and RHOLD. The sizing makes R_hold carry 18 nA, 90 % of the start-up share of the quiescent budget (0.02 uA), at 3.3 V in its lowest case: the low-resistance corner at the end of the temperature range where the card puts it lowest, 85 C on both kits. On SKY130 that is 0.85 of the typical sheet times 0.862 from the card's coefficients, which the budget must meet in silicon although ngspice drops them, so R_hold = 3.3 V / 18 nA / 0.732 = 250.4 Mohm, and the simulated current stays at 0.86 of the budgeted one. On SG13G2 it is 0.75 times 0.874, so R_hold = 279.8 Mohm. The resistor is drawn as ten segments in series, as its layout will be, because its capacitance to the substrate, which the model puts half at each end of a device, must not sit whole on su (V14). tests/test_sizing.py holds both values to this calculation.
 
 Headroom at 1.5 V
 -----------------
@@ -197,7 +206,7 @@ A diode-connected thick-oxide NMOS moves about 26 mV from tt to ss or ff at 27 C
 Results at the corners
 ----------------------
 
-The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows, judged on the schematic by ``signoff sim signoff/ldo_KIT.toml ref ref_startup --schematic``. The ref bench (benches/reference.sp) powers the cell up, holds 2.4 V, 1.5 V and the row's input for 300 us each, and reads vref, the current of iref into 1.0 V and the supply current less that current at the end of each. It is a transient because an operating point may land in the zero-current state, since the start-up has no dc path (V2). The ref_startup bench (benches/reference_startup.sp) steps vin from 0 V in 1 us with every node at 0 V, and gives the time until vref stays within 1 % of its final value and the highest vref on the way.
+The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows, judged on the schematic by ``signoff run signoff/ldo_KIT.toml`` in CI until the reference has a layout. The ref bench (benches/reference.sp) powers the cell up, holds 2.4 V, 1.5 V and the row's input for 300 us each, and reads vref, the current of iref into 1.0 V and the supply current less that current at the end of each. It stays a transient, as V2 found, although the present start-up has a dc path. The ref_startup bench (benches/reference_startup.sp) steps vin from 0 V in 1 us with every node at 0 V, and gives the time until vref stays within 1 % of its final value and the highest vref on the way. The ramp, brown-out and leak benches are described in section Start-up.
 
 .. list-table:: Rows of the reference
    :header-rows: 1
@@ -220,7 +229,7 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - every corner
    * - ref_iq
      - ref.iq_ua
-     - 0.40 uA at most, the shares of the current and voltage references at ff_hot
+     - 0.40 uA at most, the shares of the current and voltage references at ff_hot, with the start-up path included
      - 1.5, 2.4, 3.3 V
    * - ref_startup
      - ref_startup.startup_us
@@ -236,14 +245,30 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - 1.5, 3.3 V
    * - ref_ramp
      - ref_ramp.ramp_start_us
-     - 50 us at most after the end of a 10 ms ramp of the input, 0 where the reference is up before
-     - 1.5, 3.3 V
+     - 50 us at most from vin first reaching 1.5 V on a 10 ms linear ramp, 0 where vref is in 0.97 to 1.03 V before
+     - to 1.5 and 3.3 V
+   * - ref_ramp_slow
+     - ref_ramp.ramp_start_us
+     - as ref_ramp, on a 100 ms ramp
+     - to 1.5 and 3.3 V
+   * - ref_ramp_slow_1s
+     - ref_ramp.ramp_start_us
+     - as ref_ramp, on a 1 s ramp
+     - to 1.5 and 3.3 V, at ss_cold and ff_hot only
+   * - ref_brownout
+     - ref_brownout.brownout_us
+     - 50 us at most from vin's return to 2.4 V until vref stays in 0.97 to 1.03 V
+     - 0 V and 1.0 V for 10 us, 1 ms and 100 ms
+   * - ref_start_leak
+     - ref_leak.leak_start_us
+     - as ref_ramp, with 100 pA planted against the start
+     - 1 us step and 100 ms ramp to 1.5 and 3.3 V, at ss_cold and ff_hot only
    * - ref_vref_mismatch
      - ref.vref_v
      - 0.97 to 1.03 V in every one of 40 fixed-seed samples at tt
      - 1.5, 3.3 V
 
-Every row is met on the schematic at every locked corner on both kits but one. ref_ramp is missed on SKY130 at ff_hot and 1.5 V, where the reference comes up 1114.5 us after the end of the ramp (``signoff sim signoff/ldo_sky130.toml ref_ramp --schematic``, 2026-12-23). On a slow ramp the mirror gate sits low from leakage at 85 C, MRELEASE charges the kick capacitor on the way up, and the kick never acts, so only leakage starts the reference. The row stands in signoff/pending. The figures below come from the runs of 2026-12-23 (SKY130 and SG13G2 with the sizes above, ``--at vdd=1.5,2.4,3.3`` for the start-up). vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
+Every row is met on the schematic at every locked corner on both kits (``signoff run signoff/ldo_KIT.toml``, 2026-12-23, with the sizes above). Each row also stands in signoff/pending, because the reference has no layout and a row is only met after extraction. vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -258,38 +283,38 @@ Every row is met on the schematic at every locked corner on both kits but one. r
    * - tt
      - 0.9997 to 1.0004
      - 40.0
-     - 0.201
-     - 0.044, 0.078
-     - 30.2
-     - 1.0004
+     - 0.214
+     - 0.045, 0.079
+     - 26.9
+     - 1.0104
    * - ss_hot
      - 0.9925 to 0.9933
      - 40.4
-     - 0.203
-     - 0.047, 0.071
-     - 33.6
-     - 0.9933
+     - 0.215
+     - 0.047, 0.072
+     - 32.4
+     - 0.9967
    * - ff_cold
      - 0.9864 to 0.9871
      - 36.9
-     - 0.185
-     - 0.044, 0.097
-     - 32.2
-     - 1.0242
+     - 0.201
+     - 0.044, 0.099
+     - 30.3
+     - 1.0029
    * - ss_cold
      - 0.9863 to 0.9875
      - 27.2
-     - 0.137
-     - 0.079, 0.176
-     - 43.4
-     - 1.0375
+     - 0.148
+     - 0.080, 0.178
+     - 36.7
+     - 1.0030
    * - ff_hot
      - 0.9963 to 0.9968
      - 55.1
-     - 0.277
-     - 0.034, 0.051
+     - 0.292
+     - 0.034, 0.052
      - 24.7
-     - 0.9968
+     - 1.0026
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -304,47 +329,263 @@ Every row is met on the schematic at every locked corner on both kits but one. r
    * - tt
      - 1.0000 to 1.0005
      - 40.0
-     - 0.202
+     - 0.217
      - 0.001, 0.003
-     - 26.6
-     - 1.0005
+     - 26.8
+     - 1.0006
    * - ss_hot
      - 0.9934 to 0.9939
      - 43.7
-     - 0.220
-     - 0.003, 0.006
-     - 26.5
-     - 0.9939
+     - 0.235
+     - 0.003, 0.005
+     - 30.6
+     - 0.9965
    * - ff_cold
      - 1.0067 to 1.0073
      - 35.7
-     - 0.181
+     - 0.198
      - 0.001, 0.004
-     - 26.8
+     - 20.1
      - 1.0073
    * - ss_cold
      - 0.9940 to 0.9943
      - 21.2
-     - 0.107
-     - 0.001, 0.004
-     - 45.6
-     - 0.9944
+     - 0.120
+     - 0.001, 0.003
+     - 38.4
+     - 0.9943
    * - ff_hot
      - 1.0097 to 1.0103
      - 73.4
-     - 0.371
+     - 0.391
      - 0.004, 0.006
-     - 15.8
-     - 1.0103
+     - 20.7
+     - 1.0170
 
-The bench ref_ramp (benches/reference_ramp.sp) ramps vin from 0 V in 10 ms and gives the time after the end of the ramp until vref stays within 0.97 to 1.03 V.
+At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08 % of their values at 2.4 V on SKY130, and within 0.004 % and 0.001 % on SG13G2, against the 1 % asked. The cell draws at most 0.292 uA on SKY130 and 0.391 uA on SG13G2, at ff_hot and 3.3 V, against 0.40 uA, of which the start-up path takes about 15 and 18 nA. The SG13G2 figure leaves 2 % of margin. The slowest start is 38.4 us, on SG13G2 at ss_cold and 3.3 V, and the highest vref on the way up is 1.017 V, on SG13G2 at ff_hot and 1.5 V.
 
-At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08 % of their values at 2.4 V on SKY130, and within 0.004 % and 0.001 % on SG13G2, against the 1 % asked. The cell draws at most 0.277 uA on SKY130 and 0.371 uA on SG13G2, at ff_hot and 3.3 V, against 0.40 uA. The SG13G2 figure leaves 7 % of margin.
+Start-up
+--------
+
+The self-biased reference also rests in a state with no current, which only leakage holds. The start-up leaves that state at any input and after any history of the input, and holds no charge. While the reference carries no current, MSENSE carries none either, RHOLD holds su at ground, and MINJC and MINJB, with their gates at ground, inject current from vin into ncas and nbias. The injection lifts nbias, the pair pulls pg down, the mirrors conduct, and MSENSE lifts su. Once the copy carries more than RHOLD draws with su near vin, su sits at vin and both injectors are off. Because nothing in the path latches, the injection resumes whenever the current falls away, as after a brown-out, and a reference that a low input leaves half started is carried up again as the input rises.
+
+MSENSE is half a mirror device on SKY130 (8/6 against 16/6) and about a third on SG13G2 (3.5/3 against 10/3), and has no source resistor. At small currents it copies that share of the current, and at the running current the mirror's 0.1 V of degeneration makes it carry several times more, which holds su firmly at vin. The injectors are long, so that they start the reference quickly at 1.5 V without driving vref far past its final value at 3.3 V. The sizes were chosen by runs of the start-up bench at the locked corners and the crossings below, between the slowest start at ss_cold and 1.5 V and the highest peak of vref at 1.5 V with high resistors.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - bench
+     - what it does
+   * - ref_ramp (benches/reference_ramp.sp)
+     - ramps vin linearly from 0 V to {vdd} in {ramp_time} s with every node at 0 V, and gives the time from vin first reaching 1.5 V until vref stays within 0.97 to 1.03 V, and 0 where vref is there already. It runs for 1 ms after the ramp.
+   * - ref_brownout (benches/reference_brownout.sp)
+     - steps vin to 2.4 V, lets the reference settle for 400 us, takes vin to {dip_v} in 1 us, holds it for {dip_time} s and returns it to 2.4 V in 1 us. It gives the time from the start of the return until vref stays within 0.97 to 1.03 V.
+   * - ref_leak (benches/reference_leak.sp)
+     - the ramp bench with leaks planted in the bench against the start: 100 pA from vin into the mirror gate pg, and 100 pA out of nbias and out of ncas. ramp_time = 1e-6 gives a 1 us step.
+
+The slow benches step at 10 us and find the start with a measure of the last crossing into the window. A 1 s ramp at a 1 us step, searched backwards over its million points, took 1464 s of one core (B3). One run of each bench at ss_cold took the times below (``signoff sim signoff/ldo_KIT.toml BENCH --schematic --corner ss_cold --samples 0``, 2026-12-23, with other runs on the machine).
+
+.. list-table:: One run at ss_cold, wall time in s
+   :header-rows: 1
+
+   * - bench and case
+     - SKY130
+     - SG13G2
+   * - ref, 1.5 V
+     - 7.6
+     - 4.1
+   * - ref_startup, 1.5 V
+     - 4.6
+     - 3.1
+   * - ref_ramp, 10 ms to 1.5 V
+     - 2.2
+     - 1.6
+   * - ref_ramp, 100 ms to 1.5 V
+     - 8.7
+     - 5.4
+   * - ref_ramp, 1 s to 1.5 V
+     - 72.1
+     - 41.9
+   * - ref_brownout, 0 V for 100 ms
+     - 9.4
+     - 7.1
+   * - ref_leak, 1 us step to 1.5 V
+     - 1.4
+     - 1.5
+   * - ref_leak, 100 ms ramp to 1.5 V
+     - 7.8
+     - 6.4
+
+The timings above come from runs with the sizes of an earlier step of the design (MSENSE 5/6 and MINJB 0.42/10 on SKY130, MSENSE 2.5/3 on SG13G2). With the final sizes, copies of the sign-off decks run outside the tree with a 1 us step give the same figures within 0.8 us: the 100 ms ramps to 1.5 V at ss_cold give 0 at both steps on both kits, and the leak bench's 1 us step at ss_cold gives 36.00 against 35.71 us on SKY130 (1.5 V) and 29.02 against 29.82 us and 33.10 against 33.70 us on SG13G2 (1.5 and 3.3 V), the first figure at the 10 us step. A 100 ms ramp took 113 s and 95 s at the 1 us step against 11 and 14 s at 10 us (2026-12-23, on a loaded machine). Those decks are not kept in the tree.
+
+Results
+~~~~~~~
+
+``signoff run signoff/ldo_KIT.toml`` on 2026-12-23 met every start-up row on the schematic at its corners. On every ramp, 10 ms, 100 ms and 1 s, to 1.5 or to 3.3 V, vref was inside 0.97 to 1.03 V before vin reached 1.5 V, so ref_ramp, ref_ramp_slow and ref_ramp_slow_1s read 0 us. The tables give the worst brown-out of the six cases at each corner, and the start with the planted leaks.
+
+.. list-table:: Brown-out, the worst of 0 and 1.0 V for 10 us, 1 ms and 100 ms, in us
+   :header-rows: 1
+
+   * - corner
+     - SKY130
+     - SG13G2
+   * - tt
+     - 16.5, 0 V for 100 ms
+     - 17.6, 0 V for 100 ms
+   * - ss_hot
+     - 18.3, 0 V for 100 ms
+     - 19.9, 0 V for 100 ms
+   * - ff_cold
+     - 18.2, 0 V for 100 ms
+     - 16.3, 0 V for 1 ms
+   * - ss_cold
+     - 35.7, 0 V for 10 us
+     - 28.5, 0 V for 1 ms
+   * - ff_hot
+     - 12.9, 0 V for 100 ms
+     - 13.4, 0 V for 100 ms
+
+.. list-table:: Start with the planted leaks, the worst of 1.5 and 3.3 V, in us
+   :header-rows: 1
+
+   * - case
+     - SKY130
+     - SG13G2
+   * - 1 us step, ss_cold
+     - 36.0 (1.5 V)
+     - 33.1 (3.3 V)
+   * - 1 us step, ff_hot
+     - 20.2 (3.3 V)
+     - 16.6 (3.3 V)
+   * - 100 ms ramp, ss_cold and ff_hot
+     - 0
+     - 0
+
+The leaks lower the final vref by about 4.3 mV on both kits, as 100 pA out of nbias and ncas should (V12). A dip to 1.0 V is no longer the slowest case. The reference keeps a little current at 1.0 V, and the first start-up, whose kick was spent, left it to recover alone in 60 us at ss_cold. The copy now reads that current as too small and injects until it has grown.
+
+Slow-ramp limit
+~~~~~~~~~~~~~~~
+
+studies/reference/startup.py (``make -C studies/reference startup KIT=KIT JOBS=3``, 2026-12-23) ramps vin to 3.3 V in 100 ms at the locked corners and reads vin when vref last enters 0.97 to 1.03 V. The plan's first look, a dc sweep of vin from 0 to 3.3 V in 10 mV steps, agrees within its step on SG13G2. On SKY130 ngspice's dc sweep does not follow the running branch: at four corners it stops on a singular matrix at a node inside the hold resistor's model, and elsewhere it restarts from scratch at most points and lands on solutions with nodes at kilovolts. The study refuses those sweeps, so SKY130 has no sweep table, and the limit on SKY130 comes from the ramp alone.
+
+.. list-table:: vin at which vref enters 0.97 to 1.03 V on a 100 ms ramp to 3.3 V (V)
+   :header-rows: 1
+
+   * - corner
+     - SKY130
+     - SG13G2
+     - SG13G2, dc sweep
+   * - tt
+     - 1.237
+     - 1.102
+     - 1.11
+   * - ss_hot
+     - 1.232
+     - 1.141
+     - 1.15
+   * - ff_cold
+     - 1.284
+     - 1.064
+     - 1.07
+   * - ss_cold
+     - 1.353
+     - 1.071
+     - 1.08
+   * - ff_hot
+     - 1.180
+     - 1.128
+     - 1.13
+
+Release
+~~~~~~~
+
+The study characterises the detector alone in the dc: MPB as a diode with its source resistor sets pg for a current sunk from pg, MSENSE and RHOLD read it, and the injectors' drains sit at 1.0 V (ncas) and 0.7 V (nbias). The release is the current at which the injectors carry less than 1 % of what they carry with no current, and the table gives it as a fraction of the reference current at ss_cold and 1.5 V (27.2 nA on SKY130, 21.2 nA on SG13G2). The injection is released at 9 % of that current on SKY130 and 14 % on SG13G2 at ss_cold and 1.5 V, and later at higher input, because RHOLD then draws more.
+
+.. list-table:: Release current, and fraction of the ss_cold current at 1.5 V
+   :header-rows: 1
+
+   * - corner
+     - SKY130, 1.5 V
+     - SKY130, 3.3 V
+     - SG13G2, 1.5 V
+     - SG13G2, 3.3 V
+   * - tt
+     - 3.59 nA, 0.13
+     - 9.28 nA, 0.34
+     - 5.12 nA, 0.24
+     - 9.85 nA, 0.46
+   * - ss_hot
+     - 3.52 nA, 0.13
+     - 8.58 nA, 0.32
+     - 5.12 nA, 0.24
+     - 9.85 nA, 0.46
+   * - ff_cold
+     - 3.52 nA, 0.13
+     - 9.66 nA, 0.36
+     - 5.23 nA, 0.25
+     - 10.05 nA, 0.47
+   * - ss_cold
+     - 2.41 nA, 0.09
+     - 7.04 nA, 0.26
+     - 2.94 nA, 0.14
+     - 5.89 nA, 0.28
+   * - ff_hot
+     - 5.02 nA, 0.18
+     - 12.01 nA, 0.44
+     - 9.10 nA, 0.43
+     - 16.82 nA, 0.79
+
+By hand at ss_cold and 1.5 V on SKY130: the injectors are at 1 % of their 188 nA when their source-gate voltage has fallen to that of a 0.5/16 device at about 1.9 nA, 1.24 V less n V_T ln(20 / 1.9) with n V_T = 28 mV, so 1.17 V, and su has risen to 0.33 V. RHOLD is then 288 Mohm (the high sheet, 2300 against 2000 ohm) and draws 1.15 nA, which MSENSE, half a mirror device, carries at a reference current of 2.3 nA. The study gives 2.41 nA.
+
+Running state
+~~~~~~~~~~~~~
+
+The same study takes the operating point of the running reference twice, as built and with the injectors' drains moved to nodes of their own, and gives the path's own current (RHOLD and the injectors' leakage) and the shift of vref that the injectors cause.
+
+.. list-table:: Start-up path current (nA) and vref shift (uV) at 1.5 and 3.3 V
+   :header-rows: 1
+
+   * - corner
+     - SKY130 current
+     - SKY130 shift
+     - SG13G2 current
+     - SG13G2 shift
+   * - tt
+     - 5.99, 13.19
+     - 10, 37
+     - 5.36, 11.78
+     - 0.02, 0.14
+   * - ss_hot
+     - 5.21, 11.47
+     - 14, 44
+     - 4.91, 10.79
+     - 0.7, 1.3
+   * - ff_cold
+     - 7.05, 15.51
+     - 8, 31
+     - 6.14, 13.50
+     - 0.01, 0.7
+   * - ss_cold
+     - 5.21, 11.47
+     - 11, 42
+     - 3.68, 8.10
+     - 0.01, 0.04
+   * - ff_hot
+     - 7.05, 15.51
+     - 10, 32
+     - 8.17, 17.98
+     - 1.3, 7.8
+
+The path draws at most 15.5 nA on SKY130 and 18.0 nA on SG13G2, at 3.3 V and the low-resistance corners, against the 0.02 uA share, and ff_cold stays below ff_hot on both kits. By hand on SKY130 at ff_hot, 3.3 V over 0.85 of 250.4 Mohm is 15.5 nA. The injectors leak a few picoamperes at most, about what ngspice's gmin of 1e-12 S passes across a junction, and move vref by at most 44 uV. On SKY130 the card's temperature coefficient, which ngspice drops, would raise the current at 85 C to about 18 nA in silicon, which the sizing allows for.
 
 Crossings
 ---------
 
-studies/reference runs both benches once, outside CI, at the crossings of the plan and at the locked corners through its own model headers: ss with low and ff with high resistors at -40 and 85 C, tt with high and low resistors, and on SG13G2 every MOS corner against every hbt corner, with typical and opposite resistors. The ref bench runs at 1.5, 2.4 and 3.3 V and the start-up at 1.5 and 3.3 V, so the slow-cold and fast-hot crossings at 1.5 V input are among them. The results are in studies/reference/KIT.csv, made by ``make -C studies/reference KIT=KIT JOBS=4`` on 2026-12-23 (65 runs on SKY130, 155 on SG13G2). A test runs ``signoff sim`` at the locked corners and holds the study's rows to it within 0.1 mV.
+studies/reference runs both benches once, outside CI, at the crossings of the plan and at the locked corners through its own model headers: ss with low and ff with high resistors at -40 and 85 C, tt with high and low resistors, and on SG13G2 every MOS corner against every hbt corner, with typical and opposite resistors. The ref bench runs at 1.5, 2.4 and 3.3 V and the start-up at 1.5 and 3.3 V, so the slow-cold and fast-hot crossings at 1.5 V input are among them. The results are in studies/reference/KIT.csv, made again with the present start-up by ``make -C studies/reference KIT=KIT JOBS=4`` on 2026-12-23 (65 runs on SKY130 in 143 s, 155 on SG13G2 in 174 s). A test runs ``signoff sim`` at the locked corners and holds the study's rows to it within 0.1 mV.
 
 .. list-table:: Worst cases over the crossings and the locked corners
    :header-rows: 1
@@ -365,16 +606,16 @@ studies/reference runs both benches once, outside CI, at the crossings of the pl
      - 0.081 %, 0.180 %, ss_cold with low resistors
      - 0.004 %, 0.006 %, hot corners
    * - highest iq, at 3.3 V
-     - 0.277 uA, ff_hot
-     - 0.371 uA, ff_hot
+     - 0.292 uA, ff_hot
+     - 0.391 uA, ff_hot
    * - slowest start-up
-     - 43.4 us, ss_cold, 3.3 V
-     - 45.7 us, ss_cold, 1.5 V
+     - 41.6 us, ff_cold with high resistors, 1.5 V
+     - 38.4 us, ss_cold, 3.3 V
    * - highest vref on the way up
-     - 1.047 V, ss_cold with low resistors, 3.3 V
-     - 1.012 V, ss_hot with bcs resistors and wcs hbt, 3.3 V
+     - 1.033 V, ff_cold with high resistors, 1.5 V
+     - 1.018 V, ff_hot with bcs resistors, 1.5 V
 
-No crossing misses a target. The closest is the start-up peak on SKY130, 3 mV under the 1.05 V of ref_peak. On SG13G2 the resistor corner moves vref by about 18 mV at a fixed MOS and hbt corner, because it moves the PNP's emitter current by 1.67 times and V_EB with it, so the worst crossings there are hot corners with the resistors at an extreme.
+No crossing misses a target. With an earlier step of the start-up's sizes (MSENSE 5/6 and MINJB 0.42/10) vref peaked at 1.071 V at ff_cold with high resistors on SKY130, at 1.059 V at ff_hot and 1.054 V at tt, both with high resistors, all at 1.5 V: high resistors lower the reference's current against injectors that do not follow them. A larger MSENSE (8/6) and a longer MINJB (0.42/14) mended it, and the crossings were run again. The closest figure now is the SG13G2 iq at ff_hot, 9 nA under the 0.40 uA of ref_iq. On SG13G2 the resistor corner moves vref by about 18 mV at a fixed MOS and hbt corner, because it moves the PNP's emitter current by 1.67 times and V_EB with it, so the worst crossings there are hot corners with the resistors at an extreme.
 
 Hand figures against the simulation
 -----------------------------------
@@ -418,17 +659,17 @@ The hand sizing predicts vref and the reference current at each corner from the 
 Mismatch
 --------
 
-Forty fixed-seed mismatch samples at tt (``signoff sim signoff/ldo_KIT.toml ref --schematic --corner tt --samples 40 --at vdd=1.5,3.3``, 2026-12-23) give a vref sigma of 10.3 mV on SKY130 (0.973 to 1.022 V) and 7.1 mV on SG13G2 (0.986 to 1.013 V), and a current sigma of 0.65 nA and 0.61 nA. The plan budgets 5 mV of the vdd1 error for PNP and resistor mismatch in the reference and nothing for its transistors, which dominate. On SKY130 three sigma of the reference alone is 31 mV, above the 30 mV of the vdd1_3sigma stretch row, before the amplifier's offset is added. Larger mirror devices lower the sigma but slow the start-up at ss_cold past 50 us, so this is where the area stops (V1). vdd1_mismatch and vdd1_3sigma stand in signoff/pending with these figures.
+Forty fixed-seed mismatch samples at tt, the row ref_vref_mismatch of ``signoff run signoff/ldo_KIT.toml`` on 2026-12-23, give a vref sigma of 8.1 mV on SKY130 (0.984 to 1.019 V) and 7.4 mV on SG13G2 (0.985 to 1.020 V). With the first start-up the same run gave 10.3 and 7.1 mV. The start-up does not act on vref in the running state (section Start-up), but its devices change which random numbers the fixed seeds give each device, so the two figures are two draws of the same spread, and a sigma from 40 samples is uncertain by about 11 %. The plan's budget (section Budgets) now gives the reference's mismatch 18 mV at three sigma, and neither kit meets it yet: three sigma is 24 mV on SKY130 and 22 mV on SG13G2 in this run. Larger mirror devices lower the sigma but slow the start-up at ss_cold, so this is where the area stopped (V1). vdd1_mismatch and vdd1_3sigma stand in signoff/pending with these figures.
 
 What is open
 ------------
 
-- The reference has no layout. Its drc, lvs and pex items and its rows stand in signoff/pending for both kits.
-- The start-up rests on one capacitive kick. Besides the 10 ms ramp of ref_ramp, a review run found SKY130 still off 300 us after ramps of 70 to 300 ms at the cold corners (leakage started it 27 to 147 ms later), and still off 800 us after a brown-out from 3.3 V to 0 V and back to 1.5 V at ss_cold. SG13G2 started on ramps of 1 ms to 1 s, except one run that ngspice stopped in the PNP model (20 ms at ss_cold with bcs resistors). A start-up that holds the reference up without a kick needs a current that does not come from the reference, and none is designed yet.
-- vref follows fast input steps for a few microseconds, since nothing filters it. In a review run a step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 and 1.14 V on SG13G2, and the step back dipped it to 0.63 V and 0.85 V. The regulator's line-step and PSRR benches will judge what reaches vdd1.
-- Mismatch was run at tt only, as the locked mismatch rows ask. At ss_cold and 1.5 V a review run of 40 samples gave 0.961 to 1.006 V on SKY130, below 0.97 V.
-- The figures above marked as from a review run come from decks that the review ran on copies of the schematics outside the tree, on 2026-12-23. Those decks are not kept, so the figures cannot be made again from the tree.
-- The SG13G2 reference current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
-- The regulator configurations are not run in CI yet, because the regulator, ROM and tile they also hold are not built, and their reference rows are judged by ``signoff sim`` only. In CI, tests/test_crossings.py runs ``signoff sim`` at the locked corners and fails when the study's committed figures no longer match the schematic, and it holds the committed crossings to the reference's rows. A change to the schematic therefore fails CI until the study is run again, but the rows at the locked corners gate CI only through that comparison.
-- The mismatch of vref is above the plan's budget on both kits (see Mismatch).
+- The reference has no layout. Its rows stand in signoff/pending for both kits, and the cell stands as cell:KIT:reference.
+- The start-up's release and its peak rest on the hold resistor's capacitance as the model spreads it over ten segments (V14). The extracted netlist of the layout decides them.
+- The SG13G2 reference draws 0.391 uA at ff_hot and 3.3 V against the 0.40 uA of ref_iq, 18 nA of it in the start-up path. Its current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
+- On SKY130 ngspice's dc sweep of vin does not follow the running branch, so the slow-ramp limit there comes from a transient ramp only (section Start-up).
+- vref follows fast input steps for a few microseconds, since nothing filters it. In a review run with the first start-up a step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 and 1.14 V on SG13G2, and the step back dipped it to 0.63 V and 0.85 V. The regulator's line-step and PSRR benches will judge what reaches vdd1.
+- The port loads that V12 names (1 pF on nbias or ncas, 1 nA of dc load on vref, nbias or ncas) were run with the first start-up and not again.
+- Mismatch was run at tt only, as the locked mismatch rows ask. At ss_cold and 1.5 V a review run of 40 samples gave 0.961 to 1.006 V on SKY130 with the first start-up, below 0.97 V. The mismatch of vref is above the plan's share on both kits (see Mismatch).
+- The figures above marked as from a review run or a design run come from decks run on copies of the schematics outside the tree, on 2026-12-23. Those decks are not kept, so the figures cannot be made again from the tree.
 - The ref bench holds iref at 1.0 V. A run with 0.5 V there at ff_cold and ff_hot, 3.3 V, moved the current by less than 0.01 %. Lower voltages were not run.

@@ -22,6 +22,8 @@ class Resistor:
     tc2: float
     tnom: float
     corners: dict
+    card_tc1: float = None
+    card_tc2: float = None
 
     def effective_width(self):
         return self.width - self.width_loss - self.narrow * max(self.narrow_below - self.width, 0.0)
@@ -42,15 +44,22 @@ class Resistor:
             raise SizingError(f"r = {resistance} ohm is not above the two heads of {self.device} ({2 * self.end():.0f} ohm)")
         return (resistance - 2 * self.end()) * self.effective_width() / self.sheet + self.length_loss
 
-    def at(self, temp_c):
-        """body resistance factor at temp_c against the typical value at tnom"""
+    def at(self, temp_c, card=False):
+        """body resistance factor at temp_c against the typical value at tnom, as simulated or as the card states"""
         delta = temp_c - self.tnom
-        return 1 + self.tc1 * delta + self.tc2 * delta * delta
+        tc1, tc2 = (self.tc1, self.tc2) if not card or self.card_tc1 is None else (self.card_tc1, self.card_tc2)
+        return 1 + tc1 * delta + tc2 * delta * delta
+
+    def lowest(self, temps):
+        """the lowest body resistance against the typical one over temps, at the low corner, with the card's
+        coefficients"""
+        return min(self.corners.values()) / self.sheet * min(self.at(temp, card=True) for temp in temps)
 
 
 # the figures of each kit's model files, in um and ohm
 # sky130: res_xhigh_po in models_resistors.spice. Its card states tc1 = -1.47e-3 - 5e-7 * 2000 and tc2 = 2.7e-6, but
-# ngspice drops them, since the body is a behavioural resistor, so the sizing follows the simulation with none
+# ngspice drops them, since the body is a behavioural resistor, so the sizing follows the simulation with none, except
+# where a current must stay under a budget in silicon too
 # sg13g2: rhigh in resistors_mod.lib and cornerRES.lib; the subcircuit takes 0.04 um off w and the r3_cmc card
 # another 0.04 um (xw), and each end adds rz = 80e-6 ohm m over w
 KITS = {
@@ -64,7 +73,8 @@ KITS = {
         "resistor": Resistor(
             device="res_xhigh_po", width=0.35, sheet=2000.0, width_loss=0.056, length_loss=0.0592,
             narrow=0.0672, narrow_below=0.69, head=188.2, head_offset=1.41, head_per_width=False,
-            tc1=0.0, tc2=0.0, tnom=25.0, corners={"high": 2300.0, "low": 1700.0}),
+            tc1=0.0, tc2=0.0, tnom=25.0, corners={"high": 2300.0, "low": 1700.0},
+            card_tc1=-2.47e-3, card_tc2=2.7e-6),
         "units": "",
     },
     "sg13g2": {

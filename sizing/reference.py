@@ -21,6 +21,9 @@ DESIGN = {
     "degeneration_drop": 0.10,
     "temps": (-40.0, 27.0, 85.0),
     "branches": 3,
+    "hold_current": 18e-9,
+    "hold_input": 3.3,
+    "hold_segments": 10,
 }
 
 # device sizes in um, as (w, l); the pair units, the mirror, the cascode bias and the start-up
@@ -30,14 +33,15 @@ SIZES = {
     "mirror": (16.0, 6.0),
     "mirror_cascode": (10.0, 4.0),
     "bias": (0.5, 16.0),
-    "kick": (0.5, 8.0),
-    "release": (4.0, 1.0),
-    "kick_cap": (6.0, 6.0),
+    "sense": (8.0, 6.0),
+    "inject_cascode": (0.42, 20.0),
+    "inject_bias": (0.42, 14.0),
 }
 
-# SG13G2: a smaller mirror, whose matching holds with less area and which starts faster at ss_cold; a bias diode
-# within the model's 10 um length; a weaker release, which the lag of the mirror gate on a fast step cannot trip
-KIT_SIZES = {"sg13g2": {"mirror": (10.0, 3.0), "bias": (0.3, 10.0), "release": (1.0, 4.0)}}
+# SG13G2: a smaller mirror, whose matching holds with less area and which starts faster at ss_cold; a bias diode,
+# and injectors, within the model's 10 um length
+KIT_SIZES = {"sg13g2": {"mirror": (10.0, 3.0), "bias": (0.3, 10.0), "sense": (3.5, 3.0),
+                        "inject_cascode": (0.3, 10.0), "inject_bias": (0.3, 5.0)}}
 
 
 def sizes(kit):
@@ -160,6 +164,28 @@ def read_figures(kit, path=None):
     return figures
 
 
+def hold_resistance(kit, current=None, input_v=None):
+    """the start-up's hold resistor at its typical value, for at most current at input_v in its lowest case: the
+    low-resistance corner at the end of the temperature range where the kit's card puts it lowest"""
+    current = DESIGN["hold_current"] if current is None else current
+    input_v = DESIGN["hold_input"] if input_v is None else input_v
+    if not current > 0:
+        raise SizingError(f"hold current = {current} A must be above 0")
+    if not input_v > 0:
+        raise SizingError(f"hold input = {input_v} V must be above 0")
+    resistor = kit_figures(kit)["resistor"]
+    cold, _, hot = DESIGN["temps"]
+    return input_v / current / resistor.lowest((cold, hot))
+
+
+def hold_current(kit, resistance, input_v, sheet, temp_c):
+    """the current that the hold resistor carries with the start-up node at input_v, at a sheet and temperature"""
+    if not resistance > 0:
+        raise SizingError(f"hold resistance = {resistance} ohm must be above 0")
+    resistor = kit_figures(kit)["resistor"]
+    return input_v / (resistance * sheet / resistor.sheet * resistor.at(temp_c, card=True))
+
+
 @dataclass
 class Sizing:
     kit: str
@@ -172,6 +198,7 @@ class Sizing:
     corners: dict
     lengths: dict
     outputs: int
+    hold: float
 
 
 def _emitter(figures, corner, temp, vref, r5):
@@ -227,7 +254,12 @@ def size(kit, figures=None, design=None):
     ohms = {"r1": r1, "r4": r4, "r5": r5, "rc": design["cascode_drop"] / current,
             "rs": design["degeneration_drop"] / current}
     lengths = {name: resistor.length(value) for name, value in ohms.items()}
-    return Sizing(kit, n, r1, r4, r5, current, share * gain * vr_typical / target, corners, lengths, outputs)
+    segments = design["hold_segments"]
+    if not (isinstance(segments, int) and segments >= 1):
+        raise SizingError(f"hold segments = {segments} must be a whole number of at least 1")
+    hold = hold_resistance(kit, design["hold_current"], design["hold_input"])
+    lengths["hold"] = resistor.length(hold / segments)
+    return Sizing(kit, n, r1, r4, r5, current, share * gain * vr_typical / target, corners, lengths, outputs, hold)
 
 
 def _hbt(kit, process):
@@ -268,16 +300,19 @@ def table(sizing):
         ("mirror", figures["pmos"], chosen["mirror"]),
         ("mirror_cascode", figures["pmos"], chosen["mirror_cascode"]),
         ("bias", figures["pmos"], chosen["bias"]),
-        ("kick", figures["pmos"], chosen["kick"]),
-        ("release", figures["pmos"], chosen["release"]),
-        ("kick_cap", figures["mim"], chosen["kick_cap"]),
+        ("sense", figures["pmos"], chosen["sense"]),
+        ("inject_cascode", figures["pmos"], chosen["inject_cascode"]),
+        ("inject_bias", figures["pmos"], chosen["inject_bias"]),
     ]
     for name, device, (w, l) in devices:
         lines += [f"[{name}]", f"device = \"{device}\"", f"w = {w}", f"l = {l}", ""]
-    for name in ("r1", "rc", "rs", "r4", "r5"):
+    for name in ("r1", "rc", "rs", "r4", "r5", "hold"):
         length = _grid(sizing.lengths[name])
         lines += [f"[{name}]", f"device = \"{resistor.device}\"", f"w = {resistor.width}", f"l = {length}",
-                  f"ohms = {resistor.resistance(length):.0f}", ""]
+                  f"ohms = {resistor.resistance(length):.0f}"]
+        if name == "hold":
+            lines += [f"segments = {DESIGN['hold_segments']}"]
+        lines += [""]
     lines += ["[pnp]", f"device = \"{figures['pnp']}\"", ""]
     return "\n".join(lines)
 
@@ -288,7 +323,8 @@ def _grid(length):
 
 def report(sizing):
     lines = [f"{sizing.kit}: n = {sizing.n:.3f}, R1 = {sizing.r1 / 1e6:.3f} Mohm, R4 = {sizing.r4 / 1e6:.2f} Mohm, "
-             f"R5 = {sizing.r5 / 1e6:.2f} Mohm, PTAT share {sizing.ptat_share:.3f}"]
+             f"R5 = {sizing.r5 / 1e6:.2f} Mohm, PTAT share {sizing.ptat_share:.3f}, "
+             f"hold {sizing.hold / 1e6:.1f} Mohm in {DESIGN['hold_segments']}"]
     for name, corner in sizing.corners.items():
         lines.append(f"  {name:8} vref {corner['vref']:.4f} V  I {corner['current'] * 1e9:.1f} nA  "
                      f"iq {corner['iq'] * 1e6:.3f} uA  V_EB {corner['veb']:.4f} V  V_R {corner['pair'] * 1e3:.2f} mV")

@@ -60,7 +60,7 @@ def test_netlist_is_a_subcircuit_with_the_ports(kit):
 def test_netlist_carries_the_table(kit):
     devices, _ = netlist(kit)
     sizes = table(kit)
-    parts = schematic.PARTS + schematic.repeated_parts(sizes["ratio"], sizes["outputs"])
+    parts = schematic.PARTS + schematic.repeated_parts(sizes["ratio"], sizes["outputs"], sizes["hold"]["segments"])
     assert sorted(devices) == sorted(name for name, *_ in parts)
     for name, kind, key, pins in parts:
         nets, model, parameters = devices[name]

@@ -220,3 +220,64 @@ def test_hand_sizing_against_the_schematic(kit):
     for name, (vref, current) in simulated.items():
         assert sizing.corners[name]["vref"] == pytest.approx(vref, abs=5e-3), name
         assert sizing.corners[name]["current"] == pytest.approx(current, rel=0.02), name
+
+
+# the start-up's hold resistor: 3.3 V over 18 nA at the low corner and the hot end, with the card's coefficients.
+# sky130: 1700 / 2000 * (1 - 2.47e-3 * 60 + 2.7e-6 * 3600) = 0.85 * 0.86152 = 0.73229, 183.33 Mohm / 0.73229
+# sg13g2: 1020 / 1360 * (1 - 2.3e-3 * 58 + 2.1e-6 * 3364) = 0.75 * 0.87366 = 0.65525, 183.33 Mohm / 0.65525
+
+@pytest.mark.parametrize("kit, ohms", [("sky130", 250.35e6), ("sg13g2", 279.79e6)])
+def test_hold_resistance_against_hand(kit, ohms):
+    assert reference.hold_resistance(kit) == pytest.approx(ohms, rel=1e-4)
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_hold_current_at_its_lowest_case_is_the_budget(kit):
+    resistor = kit_figures(kit)["resistor"]
+    low = min(resistor.corners.values())
+    assert reference.hold_current(kit, reference.hold_resistance(kit), 3.3, low, 85.0) == pytest.approx(18e-9)
+    assert reference.hold_current(kit, reference.hold_resistance(kit), 3.3, low, -40.0) < 18e-9
+
+
+@pytest.mark.parametrize("current, input_v, message", [(0, 3.3, "hold current"), (-1e-9, 3.3, "hold current"),
+                                                       (18e-9, 0, "hold input")])
+def test_hold_resistance_refuses_a_bad_input(current, input_v, message):
+    with pytest.raises(SizingError, match=message):
+        reference.hold_resistance("sky130", current, input_v)
+
+
+def test_hold_current_refuses_no_resistance():
+    with pytest.raises(SizingError, match="hold resistance = 0"):
+        reference.hold_current("sky130", 0, 3.3, 2000.0, 27.0)
+
+
+def test_hold_resistance_refuses_nokit():
+    with pytest.raises(SizingError, match="nokit"):
+        reference.hold_resistance("nokit")
+
+
+@pytest.mark.parametrize("segments", [0, 2.5])
+def test_hold_segments_must_be_whole_and_one_or_more(segments):
+    with pytest.raises(SizingError, match=f"hold segments = {segments}"):
+        reference.size("sky130", ideal_figures(), {"hold_segments": segments})
+
+
+def test_one_hold_segment_is_taken():
+    assert reference.size("sky130", ideal_figures(), {"hold_segments": 1}).hold > 0
+
+
+def lowest_of(corners, tc1):
+    from sizing.kits import Resistor
+    resistor = Resistor(device="r", width=1.0, sheet=1000.0, width_loss=0.0, length_loss=0.0, narrow=0.0,
+                        narrow_below=0.0, head=0.0, head_offset=0.0, head_per_width=True, tc1=0.0, tc2=0.0,
+                        tnom=27.0, corners=corners, card_tc1=tc1, card_tc2=0.0)
+    return resistor.lowest((-40.0, 85.0))
+
+
+@pytest.mark.parametrize("corners", [{"low": 800.0, "high": 1200.0}, {"high": 1200.0, "low": 800.0}])
+def test_lowest_takes_the_low_corner_in_either_order(corners):
+    assert lowest_of(corners, -1e-3) == pytest.approx(0.8 * (1 - 1e-3 * 58))
+
+
+def test_lowest_takes_the_cold_end_for_a_rising_resistor():
+    assert lowest_of({"low": 800.0, "high": 1200.0}, 1e-3) == pytest.approx(0.8 * (1 - 1e-3 * 67))

@@ -30,15 +30,19 @@ PARTS = [
     ("R4", "resistor", "r4", {"p": "vref", "m": "vss", "b": "vss"}),
     ("R5", "resistor", "r5", {"p": "vref", "m": "e", "b": "vss"}),
     ("Q1", "pnp", "pnp", {"c": "vss", "b": "vss", "e": "e"}),
-    ("CKICK", "mim", "kick_cap", {"top": "sb", "bottom": "vss"}),
-    ("MKICK", "pmos", "kick", {"d": "ncas", "g": "sb", "s": "vin", "b": "vin"}),
-    ("MRELEASE", "pmos", "release", {"d": "sb", "g": "pg", "s": "vin", "b": "vin"}),
+    ("MSENSE", "pmos", "sense", {"d": "su", "g": "pg", "s": "vin", "b": "vin"}),
+    ("MINJC", "pmos", "inject_cascode", {"d": "ncas", "g": "su", "s": "vin", "b": "vin"}),
+    ("MINJB", "pmos", "inject_bias", {"d": "nbias", "g": "su", "s": "vin", "b": "vin"}),
 ]
 
 
-def repeated_parts(ratio, outputs):
-    """the Q units of the pair with their cascodes, and the output mirrors, each drawn since nothing here takes m="""
+def repeated_parts(ratio, outputs, segments):
+    """the Q units of the pair with their cascodes, the output mirrors and the hold resistor's segments, each drawn
+    since nothing here takes m="""
     parts = []
+    nets = ["su"] + [f"h{index}" for index in range(1, segments)] + ["vss"]
+    for index in range(segments):
+        parts.append((f"RHOLD{index + 1}", "resistor", "hold", {"p": nets[index], "m": nets[index + 1], "b": "vss"}))
     for index in range(1, outputs + 1):
         parts.append((f"MPO{index}", "pmos", "mirror", {"d": f"o{index}", "g": "pg", "s": f"po{index}", "b": "vin"}))
         parts.append((f"RSO{index}", "resistor", "rs", {"p": "vin", "m": f"po{index}", "b": "vss"}))
@@ -54,7 +58,6 @@ MOS_PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
             "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 TWO_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
 PNP_PINS = {"c": (20, 30), "b": (-20, 0), "e": (20, -30)}
-CAP_PINS = {"top": (0, -30), "bottom": (0, 30)}
 
 
 def sky130_attributes(name, kind, entry):
@@ -68,8 +71,6 @@ def sky130_attributes(name, kind, entry):
         return f"name={name}\nL={entry['l']}\nmodel=res_xhigh_po_0p35\nspiceprefix=X\nmult=1"
     if kind == "pnp":
         return f"name={name}\nmodel={entry['device']}\nm=1\nspiceprefix=X"
-    if kind == "mim":
-        return f"name={name}\nmodel={entry['device']}\nW={entry['w']}\nL={entry['l']}\nMF=1\nspiceprefix=X"
     raise KeyError(kind)
 
 
@@ -82,23 +83,19 @@ def sg13g2_attributes(name, kind, entry):
                 "spiceprefix=X\nb=0\nm=1")
     if kind == "pnp":
         return f"name={name}\nmodel={entry['device']}\nspiceprefix=X\nw=1.0e-6\nl=2.0e-6\nm=1"
-    if kind == "mim":
-        return f"name={name}\nmodel={entry['device']}\nw={entry['w']}e-6\nl={entry['l']}e-6\nm=1\nspiceprefix=X"
     raise KeyError(kind)
 
 
 KITS = {
     "sky130": {
         "symbols": {"nmos": "sky130_fd_pr/{device}.sym", "pmos": "sky130_fd_pr/{device}.sym",
-                    "resistor": "sky130_fd_pr/res_xhigh_po_0p35.sym", "pnp": "sky130_fd_pr/pnp_05v5.sym",
-                    "mim": "sky130_fd_pr/cap_mim_m3_1.sym"},
+                    "resistor": "sky130_fd_pr/res_xhigh_po_0p35.sym", "pnp": "sky130_fd_pr/pnp_05v5.sym"},
         "attributes": sky130_attributes,
         "body_pin": True,
     },
     "sg13g2": {
         "symbols": {"nmos": "sg13g2_pr/{device}.sym", "pmos": "sg13g2_pr/{device}.sym",
-                    "resistor": "sg13g2_pr/rhigh.sym", "pnp": "sg13g2_pr/pnpMPA.sym",
-                    "mim": "sg13g2_pr/cap_cmim.sym"},
+                    "resistor": "sg13g2_pr/rhigh.sym", "pnp": "sg13g2_pr/pnpMPA.sym"},
         "attributes": sg13g2_attributes,
         "body_pin": False,
     },
@@ -108,7 +105,7 @@ KITS = {
 def pins_of(kind):
     if kind in MOS_PINS:
         return MOS_PINS[kind]
-    return {"resistor": TWO_PINS, "pnp": PNP_PINS, "mim": CAP_PINS}[kind]
+    return {"resistor": TWO_PINS, "pnp": PNP_PINS}[kind]
 
 
 def schematic(kit, table):
@@ -118,7 +115,8 @@ def schematic(kit, table):
     labels = 0
     for index, port in enumerate(PORTS):
         lines.append(f"C {{devices/iopin.sym}} {-200} {index * 40} 0 0 {{name=p{index} lab={port}}}")
-    for index, (name, kind, key, pins) in enumerate(PARTS + repeated_parts(table["ratio"], table["outputs"])):
+    parts = PARTS + repeated_parts(table["ratio"], table["outputs"], table["hold"]["segments"])
+    for index, (name, kind, key, pins) in enumerate(parts):
         x, y = 200 + (index % 8) * 200, (index // 8) * 200
         entry = table[key]
         symbol = style["symbols"][kind].format(device=entry.get("device", ""))

@@ -8,3 +8,12 @@ NETLIST ?= ../../build/reference/$(KIT)/reference.spice
 run:
 	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice
 	python3 crossings.py $(KIT) $(KIT).csv --jobs $(JOBS) --build $(OUT) --netlist $(NETLIST)
+
+# the start-up of the reference at the locked corners into four tables: startup_sweep_KIT.csv (dc sweep of the
+# input), startup_ramp_KIT.csv (slow-ramp limit on a 100 ms ramp to 3.3 V), startup_detector_KIT.csv (release current
+# of the injectors against the forced mirror current) and startup_running_KIT.csv (running state with the injectors
+# metered and idle)
+.PHONY: startup
+startup:
+	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice
+	PYTHONPATH=$(abspath ../..) python3 startup.py $(KIT) . --jobs $(JOBS) --build $(OUT)/startup --netlist $(NETLIST)
