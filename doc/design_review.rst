@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V14), and the findings of the review of the reference's new start-up and mismatch shares (B2, B3 and B5; B1 and B4 come with the parts that they concern). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), and the findings of the review of the reference's new start-up and mismatch shares (B2, B3 and B5; B1 and B4 come with the parts that they concern). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -194,7 +194,7 @@ K1 was found by the first signoff run of the SG13G2 test cells. K2 to K8 were fo
 Findings from building the reference
 ------------------------------------
 
-V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners, on 2026-12-23. The review's decks are not kept in the tree. V9's ramps and brown-outs now have benches of their own (ref_ramp and ref_brownout). V14 was found while sizing the present start-up.
+V1 to V8 were found while sizing and simulating the reference alone on both kits, by the sign-off command's schematic runs and by the device and crossing studies. V9 to V13 were found by a review of the reference that read the requirements and the change and simulated copies of the schematics with slow ramps, brown-outs, line steps, port loads and mismatch at other corners, on 2026-12-23. The review's decks are not kept in the tree. V9's ramps and brown-outs now have benches of their own (ref_ramp and ref_brownout). V14 was found while sizing the present start-up, and V15 to V17 by a review of it that read the requirements and the change and ran copies of the schematics with brown-out shapes, mismatch and hold resistors split in other ways, on 2026-12-23. Its decks are not kept in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +223,12 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
    * - V4
      - A start-up that pulls the mirror gate to ground, released by the pair's gate voltage, took vref to 1.35 V at 1.5 V input and 2.9 V at 3.3 V input before it settled, and the regulator follows vref at start-up.
      - high
-     - The start-up only lifts the NMOS cascode gate through a weak PMOS (0.5/8) held on by a capacitor, and the mirror gate releases it once the mirrors conduct. The highest vref on the way up is now 1.04 V.
+     - The start-up only lifts the NMOS cascode gate through a weak PMOS (0.5/8) held on by a capacitor, and the mirror gate releases it once the mirrors conduct. The highest vref on the way up was then 1.04 V. That start-up was replaced by the present one (V9), which injects into ncas and nbias and never pulls pg, and whose peak is 1.017 V at most.
      - The rows ref_startup and ref_peak at 1.5 and 3.3 V input at every corner.
    * - V5
      - On SG13G2 a 1 us step of the input to 3.3 V at ss_cold leaves the mirror gate 0.9 V below the input, so a release device sized like SKY130's (4/1) turned on at once and the reference took 152 us to start.
      - medium
-     - The SG13G2 release device is 1/4, so the lag alone cannot charge the kick capacitor before the mirrors conduct. A weaker one (0.5/8) held the kick too long at ff_hot and 3.3 V, and vref peaked at 1.063 V.
+     - The SG13G2 release device is 1/4, so the lag alone cannot charge the kick capacitor before the mirrors conduct. A weaker one (0.5/8) held the kick too long at ff_hot and 3.3 V, and vref peaked at 1.063 V. The present start-up (V9) has no release device and no kick.
      - The row ref_startup at 3.3 V input.
    * - V6
      - With trapezoidal integration the current of the source on the iref port rang by 6 % at tt on SG13G2 long after the reference had settled, which read as a 6 % line shift.
@@ -275,6 +275,21 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
      - high
      - The schematic gives the hold resistor as ten segments in series, as its layout will be, so that the first segment isolates the rest of the capacitance. vref now peaks at 1.010 V on SKY130 and 1.017 V on SG13G2 at the locked corners, and at 1.033 and 1.018 V over the crossings (ref_peak, 1.05 V).
      - The row ref_peak on the schematic. The extracted netlist decides it, because the layout's capacitance along the resistor replaces the model's.
+   * - V15
+     - On SKY130 the start-up is slow to come back after a short brown-out, and after one that returns to the bottom of the input range. With vin at 0 V the node su stays near 0.67 V, held by MSENSE's drain junction, and the return edge couples it up further through the injectors' gates. The injectors conduct only once su falls about 1 V below vin, and su falls only through the 250 Mohm of RHOLD. At ss_cold, 20 us at 0 V and a return to 1.5 V took 176 us, and 4 us at 0 V and a return to 2.4 V took 56 us.
+     - high
+     - Not fixed. It needs a start-up node that falls within microseconds once the copy's current is gone, while the path still draws under 0.02 uA. A sink mirrored from the hold current, with the resistor's capacitance off the node, and an injector that does not fake the sensed current are the directions the review found, and neither was tried to the end.
+     - The row ref_brownout_edges (0 V for 4 or 20 us, back to 1.5 or 2.4 V in 1 or 30 us), missed on SKY130 and listed in signoff/pending with its figure. The rows of the issue's brown-outs (ref_brownout) are met.
+   * - V16
+     - MSENSE reads the mirror gate pg alone, so it reports current where the mirror's cascodes pass none. On SG13G2 at ss_cold, 4 us at 0 V and a return to 1.5 V over 30 us took 303 us from vin regaining 1.5 V, with su at vin and vref near 0.1 V for most of it. A cascode on MSENSE with gate pc, tried in a design run, did not mend it: after 4 us at 0 V and a 10 us return edge to 1.5 V it took 246 us from the start of the return, against 151 us without it.
+     - high
+     - Not fixed. See V15.
+     - The row ref_brownout_edges, missed on SG13G2 at ss_cold and ff_cold with the 30 us return edge, and listed in signoff/pending.
+   * - V17
+     - The brown-out figures depend on how the hold resistor's capacitance is spread. Split into 40 segments instead of ten, the SG13G2 reference took 251 us after 4 us at 0 V and a return to 1.5 V at ss_cold, against 27 us. The listed rows held with 1 and with 40 segments.
+     - medium
+     - Not fixed. The layout's resistor is continuous, so the extracted netlist will behave more like the finer splits.
+     - Not covered until the reference has a layout and its rows run on the extracted netlist.
 
 Findings of the review of the start-up and mismatch change
 -----------------------------------------------------------

@@ -31,7 +31,7 @@ The current reference is a unit NMOS (MNA, diode-connected) and Q = 8 units (MNB
 
 The voltage reference takes two copies of the reference current (MPO1 and MPO2) into vref. R4 runs from vref to ground and R5 from vref to the emitter of the PNP, whose base and collector are at ground. The node sums the copied current and the current V_EB / R5 in parallel resistors, so vref = R4 / (R4 + R5) (V_EB + 2 I R5). The PNP takes its own emitter current (vref - V_EB) / R5, about 45 nA on SKY130 and 53 nA on SG13G2 at tt.
 
-The start-up senses the state with no current and holds no charge. MSENSE, a PMOS on the mirror gate pg without a source resistor, copies the reference current into node su, and RHOLD, ten poly segments in series, holds su at ground while no current flows. While su is low, two long PMOS devices from vin inject current: MINJC into ncas, and through RC into nbias, and MINJB into nbias directly. Once the copy carries more than RHOLD draws with su near vin, su rises to vin and both injectors turn off. Nothing in the path latches, so whenever the copy falls away RHOLD pulls su low and the injection starts again. The section Start-up below gives its sizing and figures. The first start-up, a kick capacitor released by pg, is described in V4, V5 and V9 of the design review.
+The start-up senses the state with no current and holds no charge. MSENSE, a PMOS on the mirror gate pg without a source resistor, copies the reference current into node su, and RHOLD, ten poly segments in series, holds su at ground while no current flows. While su is low, two long PMOS devices from vin inject current: MINJC into ncas, and through RC into nbias, and MINJB into nbias directly. Once the copy carries more than RHOLD draws with su near vin, su rises to vin and both injectors turn off. Nothing in the path latches, so whenever the copy falls away RHOLD pulls su low and the injection starts again, though only as fast as RHOLD drains su (V15). The section Start-up below gives its sizing and figures. The first start-up, a kick capacitor released by pg, is described in V4, V5 and V9 of the design review.
 
 The device sizes are written by the hand sizing into designs/reference/KIT.toml, and designs/reference/schematic.py writes the schematic from that table. Both are generated and committed, and ``make sizing`` writes them again.
 
@@ -259,6 +259,10 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - ref_brownout.brownout_us
      - 50 us at most from vin's return to 2.4 V until vref stays in 0.97 to 1.03 V
      - 0 V and 1.0 V for 10 us, 1 ms and 100 ms
+   * - ref_brownout_edges
+     - ref_brownout.range_us
+     - 50 us at most from vin regaining 1.5 V until vref stays in 0.97 to 1.03 V; missed on both kits
+     - 0 V for 4 and 20 us, back to 1.5 and 2.4 V in 1 and 30 us
    * - ref_start_leak
      - ref_leak.leak_start_us
      - as ref_ramp, with 100 pA planted against the start
@@ -268,7 +272,7 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - 0.97 to 1.03 V in every one of 40 fixed-seed samples at tt
      - 1.5, 3.3 V
 
-Every row is met on the schematic at every locked corner on both kits (``signoff run signoff/ldo_KIT.toml``, 2026-12-23, with the sizes above). Each row also stands in signoff/pending, because the reference has no layout and a row is only met after extraction. vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
+Every row is met on the schematic at every locked corner on both kits but ref_brownout_edges (``signoff run signoff/ldo_KIT.toml``, 2026-12-23, with the sizes above), which section Start-up describes. Each row also stands in signoff/pending, because the reference has no layout and a row is only met after extraction. vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -367,7 +371,7 @@ At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08
 Start-up
 --------
 
-The self-biased reference also rests in a state with no current, which only leakage holds. The start-up leaves that state at any input and after any history of the input, and holds no charge. While the reference carries no current, MSENSE carries none either, RHOLD holds su at ground, and MINJC and MINJB, with their gates at ground, inject current from vin into ncas and nbias. The injection lifts nbias, the pair pulls pg down, the mirrors conduct, and MSENSE lifts su. Once the copy carries more than RHOLD draws with su near vin, su sits at vin and both injectors are off. Because nothing in the path latches, the injection resumes whenever the current falls away, as after a brown-out, and a reference that a low input leaves half started is carried up again as the input rises.
+The self-biased reference also rests in a state with no current, which only leakage holds. The start-up leaves that state on the ramps and brown-outs of the rows below without holding charge. The brown-outs that it does not meet are given at the end of the results. While the reference carries no current, MSENSE carries none either, RHOLD holds su at ground, and MINJC and MINJB, with their gates at ground, inject current from vin into ncas and nbias. The injection lifts nbias, the pair pulls pg down, the mirrors conduct, and MSENSE lifts su. Once the copy carries more than RHOLD draws with su near vin, su sits at vin and both injectors are off. Because nothing in the path latches, the injection resumes whenever the current falls away, as after a brown-out, and a reference that a low input leaves half started is carried up again as the input rises. How fast it resumes depends on how fast RHOLD drains su, which is the weak point of the design (V15).
 
 MSENSE is half a mirror device on SKY130 (8/6 against 16/6) and about a third on SG13G2 (3.5/3 against 10/3), and has no source resistor. At small currents it copies that share of the current, and at the running current the mirror's 0.1 V of degeneration makes it carry several times more, which holds su firmly at vin. The injectors are long, so that they start the reference quickly at 1.5 V without driving vref far past its final value at 3.3 V. The sizes were chosen by runs of the start-up bench at the locked corners and the crossings below, between the slowest start at ss_cold and 1.5 V and the highest peak of vref at 1.5 V with high resistors.
 
@@ -383,7 +387,7 @@ Benches
    * - ref_ramp (benches/reference_ramp.sp)
      - ramps vin linearly from 0 V to {vdd} in {ramp_time} s with every node at 0 V, and gives the time from vin first reaching 1.5 V until vref stays within 0.97 to 1.03 V, and 0 where vref is there already. It runs for 1 ms after the ramp.
    * - ref_brownout (benches/reference_brownout.sp)
-     - steps vin to 2.4 V, lets the reference settle for 400 us, takes vin to {dip_v} in 1 us, holds it for {dip_time} s and returns it to 2.4 V in 1 us. It gives the time from the start of the return until vref stays within 0.97 to 1.03 V.
+     - steps vin to {vdd}, lets the reference settle for 400 us, takes vin to {dip_v} in 1 us, holds it for {dip_time} s and returns it to {vdd} in {edge_time} s. It gives the time from the start of the return (brownout_us), and from vin regaining 1.5 V on it (range_us), until vref stays within 0.97 to 1.03 V.
    * - ref_leak (benches/reference_leak.sp)
      - the ramp bench with leaks planted in the bench against the start: 100 pA from vin into the mirror gate pg, and 100 pA out of nbias and out of ncas. ramp_time = 1e-6 gives a 1 us step.
 
@@ -464,6 +468,38 @@ Results
    * - 100 ms ramp, ss_cold and ff_hot
      - 0
      - 0
+
+A review of the start-up found brown-outs that the issue's cases leave out and that the start-up does not meet (V15 to V17). The row ref_brownout_edges runs them: 0 V for 4 or 20 us, a return to 1.5 or 2.4 V in 1 or 30 us, timed from vin regaining 1.5 V (range_us of the brown-out bench). It is missed on both kits and stands in signoff/pending (``signoff sim signoff/ldo_KIT.toml ref_brownout --schematic --samples 0`` with those inputs, 2026-12-23).
+
+.. list-table:: ref_brownout_edges, the cases over 50 us, in us
+   :header-rows: 1
+
+   * - kit
+     - case
+     - corners
+   * - SKY130
+     - 20 us at 0 V, back to 1.5 V in 1 us
+     - ss_cold 176.3, tt 79.3, ss_hot 75.5, ff_cold 66.6
+   * - SKY130
+     - 20 us at 0 V, back to 1.5 V in 30 us
+     - ss_cold 141.1, ss_hot 58.2, tt 52.4
+   * - SKY130
+     - 4 us at 0 V, back to 1.5 V in 1 us
+     - ss_cold 85.5, ff_cold 54.8
+   * - SKY130
+     - 4 us at 0 V, back to 1.5 V in 30 us
+     - ss_cold 102.1
+   * - SKY130
+     - 4 us at 0 V, back to 2.4 V in 1 us
+     - ss_cold 56.1
+   * - SG13G2
+     - 4 us at 0 V, back to 1.5 V in 30 us
+     - ss_cold 303.2, ff_cold 72.0
+   * - SG13G2
+     - 20 us at 0 V, back to 1.5 V in 30 us
+     - ss_cold 126.7
+
+On SKY130 the node su holds about 0.67 V through a dip, clamped by MSENSE's drain junction, and the return edge lifts it further through the injectors' gates. At 1.5 V input the injectors conduct only once su is below about 0.46 V, and su falls only through RHOLD, whose 250 Mohm and capacitance give it a time constant near 100 us. The start then waits on that charge, which the requirement forbids. On SG13G2 the slow return edge leaves the mirror gate near its running value while the cascode bias has not come down, so MSENSE reports a current that the mirror does not carry and holds the injectors off. A start-up that meets these cases needs a node that falls within microseconds once the current is gone while the path still draws under 0.02 uA, and a sense that reads current that flows. Neither is designed yet.
 
 The leaks lower the final vref by about 4.3 mV on both kits, as 100 pA out of nbias and ncas should (V12). A dip to 1.0 V is no longer the slowest case. The reference keeps a little current at 1.0 V, and the first start-up, whose kick was spent, left it to recover alone in 60 us at ss_cold. The copy now reads that current as too small and injects until it has grown.
 
@@ -665,6 +701,7 @@ What is open
 ------------
 
 - The reference has no layout. Its rows stand in signoff/pending for both kits, and the cell stands as cell:KIT:reference.
+- The start-up misses ref_brownout_edges on both kits: short brown-outs, returns to the bottom of the input range and slow return edges (section Start-up, V15 and V16).
 - The start-up's release and its peak rest on the hold resistor's capacitance as the model spreads it over ten segments (V14). The extracted netlist of the layout decides them.
 - The SG13G2 reference draws 0.391 uA at ff_hot and 3.3 V against the 0.40 uA of ref_iq, 18 nA of it in the start-up path. Its current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
 - On SKY130 ngspice's dc sweep of vin does not follow the running branch, so the slow-ramp limit there comes from a transient ramp only (section Start-up).
