@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), and the findings of the review of the reference's new start-up and mismatch shares (B2, B3 and B5; B1 and B4 come with the parts that they concern). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), and the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -208,8 +208,8 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
    * - V1
      - The plan budgets 5 mV of vdd1 error for PNP and resistor mismatch in the reference and nothing for its transistors. With 10/2 PMOS mirrors and 10/2 pair units, 40 fixed-seed samples at tt gave a vref sigma of 58 mV on SKY130 and 26 mV on SG13G2, almost all from the subthreshold PMOS mirrors.
      - high
-     - The mirrors have 0.1 V of source degeneration in xhigh or rhigh poly, and the mirror and pair devices are larger (SKY130 mirror 16/6, SG13G2 10/3, pair units 20/4). The sigma is now 10.3 mV on SKY130 and 7.1 mV on SG13G2. That is still above the 5 mV budget, and on SKY130 three sigma of the reference alone (31 mV) is above the 30 mV of the vdd1_3sigma stretch row. Larger mirrors slow the start-up past 50 us at ss_cold, so no more area was spent.
-     - ``signoff sim signoff/ldo_KIT.toml ref --schematic --corner tt --samples 40`` (reference page). Not met: vdd1_mismatch and vdd1_3sigma stand in signoff/pending with the reference's figure.
+     - The mirrors have 0.1 V of source degeneration in xhigh or rhigh poly, and the mirror and pair devices are larger (SKY130 mirror 16/6, SG13G2 10/3, pair units 20/4). The sigma is now 10.3 mV on SKY130 and 7.1 mV on SG13G2. That is still above the 5 mV budget, and on SKY130 three sigma of the reference alone (31 mV) is above the 30 mV of the vdd1_3sigma stretch row. Larger mirrors slow the start-up past 50 us at ss_cold, so no more area was spent. Under B1 the SG13G2 pair units and mirror grew (40/8, 14/4.2) and R1 became four parallel strips on both kits: 4.6 mV on SG13G2 and 8.5 mV on SKY130 against the 6 mV that the 18 mV share allows.
+     - ``signoff sim signoff/ldo_KIT.toml ref --schematic --corner tt --samples 40`` (reference page). Since B1 the row ref_vref_3sigma runs 40 samples at tt, ss_cold and ff_hot in CI: met on SG13G2 at 4.6 mV, missed on SKY130 at 8.5 mV and listed in signoff/pending (``signoff run signoff/ldo_KIT.toml``, 2026-12-23).
    * - V2
      - An operating point of the reference can land in the zero-current state, because the start-up circuit has no dc path. The first ref bench, an ``op``, printed vref = 0.1 mV at ss_hot and 1.5 V after a sizing change.
      - medium
@@ -268,8 +268,8 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
    * - V13
      - The mismatch row runs at tt only. At ss_cold and 1.5 V, 40 samples of the SKY130 reference spread from 0.961 to 1.006 V, below 0.97 V.
      - medium
-     - Not fixed. See V1.
-     - ``signoff sim signoff/ldo_sky130.toml ref --schematic --corner ss_cold --samples 40 --at vdd=1.5`` in the review. The locked mismatch rows run at tt.
+     - The row ref_vref_3sigma runs at ss_cold and ff_hot as well as at tt. The window of ref_vref_mismatch still runs at tt only, and on SKY130 one of 40 samples at ss_cold and 1.5 V lies at 0.9676 V with the present start-up. Not fixed on SKY130, see B1.
+     - ``signoff sim signoff/ldo_KIT.toml ref --schematic --corner ss_cold --samples 40 --at vdd=1.5`` (2026-12-23, reference page, section Mismatch): SG13G2 0.984 to 1.005 V, SKY130 0.968 to 1.004 V. ref_vref_3sigma in CI.
    * - V14
      - The start-up's hold resistor carries a capacitance to the substrate that the kit's model puts half at each end. Drawn as one device, that half sat on the node that the copy has to lift, the injection ran on after the reference was up, and vref peaked at up to 1.42 V on SKY130 and 1.51 V on SG13G2 after a 1 us step to 3.3 V. These came from design runs on copies of the schematic outside the tree, on 2026-12-23, whose decks are not kept.
      - high
@@ -294,7 +294,7 @@ V1 to V8 were found while sizing and simulating the reference alone on both kits
 Findings of the review of the start-up and mismatch change
 -----------------------------------------------------------
 
-One reviewer, who had the requirements, the plan, the reference as first built and a probe of its start-up, worked the change for a sensing start-up and the new vdd1 shares through with short ngspice runs on the built schematics. The budget sums, the amplifier's share, the off-state leakage of a start-up path and the 50 us bound held. B1 (the mismatch share against the start-up at ss_cold) and B4 (the SG13G2 clamp window) come with the parts that they concern.
+One reviewer, who had the requirements, the plan, the reference as first built and a probe of its start-up, worked the change for a sensing start-up and the new vdd1 shares through with short ngspice runs on the built schematics. The budget sums, the amplifier's share, the off-state leakage of a start-up path and the 50 us bound held. B4 (the SG13G2 clamp window) comes with the clamp.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +305,11 @@ One reviewer, who had the requirements, the plan, the reference as first built a
      - severity
      - fix
      - test or run
+   * - B1
+     - The 18 mV share of the reference's mismatch at three sigma and the 50 us start-up at ss_cold pull against each other where area does the work. With the pair and mirror devices 2.5 times wider the SKY130 sigma fell only from 10.3 to 8.1 mV, while the start-up at ss_cold grew from 41 to 121 us at 1.5 V and 168 us at 3.3 V and vref peaked at 1.080 V. No device dominates the spread: the mirror diode 5.9 mV, the unit NMOS 4.9 mV, R1 and its source resistor 2.7 mV each, at tt.
+     - high
+     - A sensitivity table on each kit first, then the levers it points to, area last, with a sigma of 5.4 mV as the aim. R1 is drawn as four parallel strips on both kits. On SG13G2 the pair units grew to 40/8 and the mirror to 14/4.2, and the sigma fell from 7.4 to 4.6 mV with every start-up row held. On SKY130 every lever that lowered the mirror's or the pair's share slowed the start at ss_cold past 50 us, in the single levers and in three recorded attempts at a start-up that also drives the mirror gate. SKY130 keeps its area at 8.5 mV, and ref_vref_3sigma stands in signoff/pending with that figure.
+     - The study ``make -C studies/reference mismatch KIT=KIT`` (studies/reference/mismatch_KIT.csv), the rows ref_vref_3sigma and ref_vref_mismatch over 40 samples, and ref_startup and ref_peak at every corner, in CI (reference page, section Mismatch, 2026-12-23). tests/test_sizing.py holds the hand prediction to the 40-sample run within 30 %. Not met on SKY130.
    * - B2
      - A run with a lower gmin cannot show that the start does not rest on picoamperes. Junction leakage stays, the SG13G2 PSP models keep their own gmin of 1e-15 S, and an rshunt of 1e12 ohm on every node would add 1.5 to 3.3 pA out of the mirror gate in every run.
      - medium

@@ -27,7 +27,7 @@ vref, nbias and ncas take gates only. In a review run with the first start-up, 1
 Circuit
 -------
 
-The current reference is a unit NMOS (MNA, diode-connected) and Q = 8 units (MNB1 to MNB8) that share its gate, with the resistor R1 in their common source. A PMOS mirror forces equal currents into both sides, so the drop across R1 is the difference of two gate-source voltages at a current density ratio of 8. The eight units sit under NMOS cascodes (MNC1 to MNC8), whose gate ncas lies the drop of RC (0.3 V at 40 nA) above nbias, so the units' drains do not follow vin. The PMOS mirror has no stacked cascode, which the headroom at 1.5 V input cannot take. Each mirror device (MPA, MPB, MPI, MPO1, MPO2) has its own source resistor (RSA and the others, 0.1 V at 40 nA) and a cascode whose gate pc comes from a separate diode branch (MPBIAS with its own source resistor, fed by MNBIAS from nbias). This is the wide-swing cascode with separately biased gates that the plan allows. The source resistors make the mirror ratio depend on resistor matching more than on the threshold matching of the weakly inverted PMOS, which would otherwise dominate the mismatch of vref (finding V1 of the design review).
+The current reference is a unit NMOS (MNA, diode-connected) and Q = 8 units (MNB1 to MNB8) that share its gate, with the resistor R1, drawn as four parallel strips, in their common source. A PMOS mirror forces equal currents into both sides, so the drop across R1 is the difference of two gate-source voltages at a current density ratio of 8. The eight units sit under NMOS cascodes (MNC1 to MNC8), whose gate ncas lies the drop of RC (0.3 V at 40 nA) above nbias, so the units' drains do not follow vin. The PMOS mirror has no stacked cascode, which the headroom at 1.5 V input cannot take. Each mirror device (MPA, MPB, MPI, MPO1, MPO2) has its own source resistor (RSA and the others, 0.1 V at 40 nA) and a cascode whose gate pc comes from a separate diode branch (MPBIAS with its own source resistor, fed by MNBIAS from nbias). This is the wide-swing cascode with separately biased gates that the plan allows. The source resistors make the mirror ratio depend on resistor matching more than on the threshold matching of the weakly inverted PMOS, which would otherwise dominate the mismatch of vref (finding V1 of the design review).
 
 The voltage reference takes two copies of the reference current (MPO1 and MPO2) into vref. R4 runs from vref to ground and R5 from vref to the emitter of the PNP, whose base and collector are at ground. The node sums the copied current and the current V_EB / R5 in parallel resistors, so vref = R4 / (R4 + R5) (V_EB + 2 I R5). The PNP takes its own emitter current (vref - V_EB) / R5, about 45 nA on SKY130 and 53 nA on SG13G2 at tt.
 
@@ -45,7 +45,7 @@ The device sizes are written by the hand sizing into designs/reference/KIT.toml,
    * - pair unit
      - MNA, MNB1 to MNB8, MNBIAS
      - 20 / 4
-     - 20 / 4, two fingers
+     - 40 / 8, four fingers
    * - NMOS cascode
      - MNC1 to MNC8
      - 5 / 2
@@ -53,7 +53,7 @@ The device sizes are written by the hand sizing into designs/reference/KIT.toml,
    * - PMOS mirror
      - MPA, MPB, MPI, MPO1, MPO2
      - 16 / 6
-     - 10 / 3
+     - 14 / 4.2, two fingers
    * - PMOS mirror cascode
      - MPAC, MPBC, MPIC, MPOC1, MPOC2
      - 10 / 4
@@ -78,14 +78,14 @@ The device sizes are written by the hand sizing into designs/reference/KIT.toml,
      - SKY130, res_xhigh_po 0.35 um
      - SG13G2, rhigh 0.5 um
    * - R1
-     - 1.987 Mohm, l = 269.5 um
-     - 1.363 Mohm, l = 420.9 um
+     - 1.987 Mohm, four strips in parallel of 7.950 Mohm, l = 1077.8 um each
+     - 1.367 Mohm, four strips in parallel of 5.469 Mohm, l = 1688.8 um each
    * - R4
      - 29.68 Mohm, l = 4024 um
-     - 38.84 Mohm, l = 11993 um
+     - 38.44 Mohm, l = 11872 um
    * - R5
      - 8.66 Mohm, l = 1174 um
-     - 6.25 Mohm, l = 1930 um
+     - 6.28 Mohm, l = 1940 um
    * - RC
      - 7.5 Mohm, l = 1017 um
      - 7.5 Mohm, l = 2316 um
@@ -103,7 +103,7 @@ sizing/reference.py sizes the reference from the device figures below. In weak i
 
     I = n V_T ln(Q) / R,
 
-which is equation 6 of "Design of UHF CMOS Front-ends for Near-field Communications" (section 4). Equation 21 of the first paper prints the same result without R. Here the Q units' sources sit at I R above their bodies, which raises their threshold. The pair voltage V_R = I R of the characterisation includes that, so the sizing takes n as the pair's effective factor, n = V_R / (V_T ln Q). It is 1.48 on SKY130 and 1.01 on SG13G2 at tt, against subthreshold slope factors of about 2.2 and 1.36 of a single diode.
+which is equation 6 of "Design of UHF CMOS Front-ends for Near-field Communications" (section 4). Equation 21 of the first paper prints the same result without R. Here the Q units' sources sit at I R above their bodies, which raises their threshold. The pair voltage V_R = I R of the characterisation includes that, so the sizing takes n as the pair's effective factor, n = V_R / (V_T ln Q). It is 1.48 on SKY130 and 1.02 on SG13G2 at tt, against subthreshold slope factors of about 2.2 and 1.41 of a single diode.
 
 R1 is V_R / I at the design current of 40 nA. The PTAT term of vref is 2 I R5 = 2 V_R R5 / R1, so the sheet resistance and its temperature coefficient cancel in it. The sizing chooses R5 / R1 so that V_EB + 2 V_R R5 / R1 is equal at -40 and 85 C at tt, with V_EB taken at the emitter current that R5 sets, and then R4 / (R4 + R5) so that vref is 1.0 V at 27 C. The PTAT share of vref is 0.54 on SKY130 and 0.43 on SG13G2. The resistor lengths follow from each kit's model equations: on SKY130 the sheet of 2000 ohm over an effective width that the narrow-line term reduces to 0.271 um, plus two heads, and on SG13G2 the sheet of 1360 ohm over w - 0.08 um (the subcircuit and the r3_cmc card each take 0.04 um) plus 160 ohm for each end. The tests hold both to ngspice at one length (737381 ohm for l = 100 um of res_xhigh_po_0p35, 324130 ohm for rhigh, 0.5 by 100 um).
 
@@ -114,7 +114,7 @@ Once the reference runs, the start-up node su sits within millivolts of vin, so 
 Headroom at 1.5 V
 -----------------
 
-At ss_cold and 1.5 V input on SKY130 the mirror's source resistors drop 78 mV and its devices 115 mV, the mirror gate pg sits at 0.282 V, the cascode sources nb at 0.200 V and the pair's sources at 0.062 V. The NMOS cascode then works with 82 mV across it, about four times V_T at -40 C, which is the narrowest margin of the cell. On SG13G2 pg sits at 0.675 V at the same point, and every device has room to spare. These node voltages come from the ref bench at ss_cold, 1.5 V, run on 2026-12-23.
+At ss_cold and 1.5 V input on SKY130 the mirror's source resistors drop 78 mV and its devices 115 mV, the mirror gate pg sits at 0.282 V, the cascode sources nb at 0.200 V and the pair's sources at 0.062 V. The NMOS cascode then works with 82 mV across it, about four times V_T at -40 C, which is the narrowest margin of the cell. On SG13G2 pg sits at 0.672 V at the same point, and every device has room to spare. These node voltages come from the ref bench at ss_cold, 1.5 V, run on 2026-12-23.
 
 Device figures
 --------------
@@ -165,40 +165,40 @@ The study in studies/devices measures the device voltages that the sizing uses, 
    :header-rows: 1
 
    * - corner
-     - sg13_hv_nmos 20/4, 40 nA
-     - sg13_hv_pmos 10/3, 40 nA
+     - sg13_hv_nmos 40/8, 40 nA
+     - sg13_hv_pmos 14/4.2, 40 nA
      - sg13_hv_pmos 0.3/10, 20 nA
      - V_R, 40 nA
      - pnpMPA 1 by 2 um, 40 nA
    * - tt
-     - 459.0
-     - 586.8
+     - 449.7
+     - 588.7
      - 822.4
-     - 54.53
+     - 54.69
      - 652.9
    * - ss_hot
-     - 418.5
-     - 541.8
+     - 408.2
+     - 543.4
      - 834.0
-     - 64.91
+     - 65.05
      - 542.1
    * - ff_cold
-     - 495.7
-     - 629.6
+     - 487.5
+     - 632.0
      - 806.0
-     - 42.61
+     - 42.80
      - 778.5
    * - ss_cold
-     - 586.9
-     - 731.3
+     - 579.3
+     - 733.4
      - 913.6
-     - 42.61
+     - 42.85
      - 777.5
    * - ff_hot
-     - 330.0
-     - 444.7
+     - 319.2
+     - 446.6
      - 728.5
-     - 64.92
+     - 65.02
      - 539.8
 
 A diode-connected thick-oxide NMOS moves about 26 mV from tt to ss or ff at 27 C on SKY130, less than the 35 mV of the plan, and about 45 mV on SG13G2. The SKY130 PNP has no corner of its own and moves with the MOS process by 3 to 6 mV. The SG13G2 PNP moves by at most 2.4 mV over the hbt corners and not with the MOS process. The skewed corners sf and fs were not run.
@@ -217,7 +217,7 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - where
    * - ref_vref
      - ref.vref_v
-     - 0.97 to 1.03 V, the 30 mV share of the vdd1 error
+     - 0.98 to 1.02 V, the 20 mV share of the vdd1 error over corners
      - 1.5, 2.4, 3.3 V
    * - ref_line
      - ref.vref_line_pct
@@ -271,8 +271,12 @@ The regulator configurations signoff/ldo_KIT.toml hold the reference's own rows,
      - ref.vref_v
      - 0.97 to 1.03 V in every one of 40 fixed-seed samples at tt
      - 1.5, 3.3 V
+   * - ref_vref_3sigma
+     - ref.vref_v
+     - sigma over 40 fixed-seed samples at most 6 mV, so that three sigma stays within the 18 mV mismatch share
+     - 1.5 and 3.3 V, at tt, ss_cold and ff_hot
 
-Every row is met on the schematic at every locked corner on both kits but ref_brownout_edges (``signoff run signoff/ldo_KIT.toml``, 2026-12-23, with the sizes above), which section Start-up describes. Each row also stands in signoff/pending, because the reference has no layout and a row is only met after extraction. vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
+Every row is met on the schematic at every locked corner on both kits but ref_brownout_edges on both kits, which section Start-up describes, and ref_vref_3sigma on SKY130, which section Mismatch describes (``signoff run signoff/ldo_KIT.toml``, 2026-12-23, with the sizes above). Each row also stands in signoff/pending, because the reference has no layout and a row is only met after extraction. vref is the lowest and highest over the three inputs, the current is at 2.4 V, iq is the highest over the inputs, the line shifts are of vref and of the current, and start-up and peak are the worst of 1.5 and 3.3 V.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -289,36 +293,36 @@ Every row is met on the schematic at every locked corner on both kits but ref_br
      - 40.0
      - 0.214
      - 0.045, 0.079
-     - 26.9
-     - 1.0104
+     - 23.0
+     - 1.0078
    * - ss_hot
      - 0.9925 to 0.9933
      - 40.4
      - 0.215
      - 0.047, 0.072
-     - 32.4
-     - 0.9967
+     - 31.5
+     - 0.9939
    * - ff_cold
      - 0.9864 to 0.9871
      - 36.9
      - 0.201
      - 0.044, 0.099
-     - 30.3
-     - 1.0029
+     - 29.7
+     - 0.9997
    * - ss_cold
      - 0.9863 to 0.9875
      - 27.2
      - 0.148
      - 0.080, 0.178
-     - 36.7
-     - 1.0030
+     - 37.0
+     - 0.9971
    * - ff_hot
-     - 0.9963 to 0.9968
+     - 0.9963 to 0.9969
      - 55.1
      - 0.292
      - 0.034, 0.052
-     - 24.7
-     - 1.0026
+     - 24.6
+     - 1.0004
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -333,47 +337,47 @@ Every row is met on the schematic at every locked corner on both kits but ref_br
    * - tt
      - 1.0000 to 1.0005
      - 40.0
-     - 0.217
-     - 0.001, 0.003
-     - 26.8
-     - 1.0006
+     - 0.216
+     - 0.001, 0.001
+     - 27.9
+     - 1.0101
    * - ss_hot
-     - 0.9934 to 0.9939
-     - 43.7
-     - 0.235
-     - 0.003, 0.005
-     - 30.6
-     - 0.9965
+     - 0.9932 to 0.9938
+     - 43.6
+     - 0.233
+     - 0.002, 0.004
+     - 37.8
+     - 1.0118
    * - ff_cold
-     - 1.0067 to 1.0073
-     - 35.7
-     - 0.198
-     - 0.001, 0.004
-     - 20.1
-     - 1.0073
+     - 1.0070 to 1.0075
+     - 35.8
+     - 0.197
+     - 0.001, 0.002
+     - 21.6
+     - 1.0150
    * - ss_cold
-     - 0.9940 to 0.9943
-     - 21.2
-     - 0.120
-     - 0.001, 0.003
-     - 38.4
-     - 0.9943
+     - 0.9942 to 0.9946
+     - 21.3
+     - 0.119
+     - 0.001, 0.001
+     - 38.0
+     - 0.9974
    * - ff_hot
-     - 1.0097 to 1.0103
+     - 1.0095 to 1.0102
      - 73.4
-     - 0.391
-     - 0.004, 0.006
-     - 20.7
-     - 1.0170
+     - 0.389
+     - 0.003, 0.004
+     - 25.7
+     - 1.0407
 
-At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08 % of their values at 2.4 V on SKY130, and within 0.004 % and 0.001 % on SG13G2, against the 1 % asked. The cell draws at most 0.292 uA on SKY130 and 0.391 uA on SG13G2, at ff_hot and 3.3 V, against 0.40 uA, of which the start-up path takes about 15 and 18 nA. The SG13G2 figure leaves 2 % of margin. The slowest start is 38.4 us, on SG13G2 at ss_cold and 3.3 V, and the highest vref on the way up is 1.017 V, on SG13G2 at ff_hot and 1.5 V.
+At ss_cold the reference current and voltage at 1.5 V lie within 0.18 % and 0.08 % of their values at 2.4 V on SKY130, and within 0.0015 % and 0.0005 % on SG13G2, against the 1 % asked. The cell draws at most 0.292 uA on SKY130 and 0.389 uA on SG13G2, at ff_hot and 3.3 V, against 0.40 uA, of which the start-up path takes about 15 and 18 nA. The SG13G2 figure leaves 3 % of margin. The slowest start is 38.0 us, on SG13G2 at ss_cold and 1.5 V, and the highest vref on the way up is 1.041 V, on SG13G2 at ff_hot and 3.3 V.
 
 Start-up
 --------
 
 The self-biased reference also rests in a state with no current, which only leakage holds. The start-up leaves that state on the ramps and brown-outs of the rows below without holding charge. The brown-outs that it does not meet are given at the end of the results. While the reference carries no current, MSENSE carries none either, RHOLD holds su at ground, and MINJC and MINJB, with their gates at ground, inject current from vin into ncas and nbias. The injection lifts nbias, the pair pulls pg down, the mirrors conduct, and MSENSE lifts su. Once the copy carries more than RHOLD draws with su near vin, su sits at vin and both injectors are off. Because nothing in the path latches, the injection resumes whenever the current falls away, as after a brown-out, and a reference that a low input leaves half started is carried up again as the input rises. How fast it resumes depends on how fast RHOLD drains su, which is the weak point of the design (V15).
 
-MSENSE is half a mirror device on SKY130 (8/6 against 16/6) and about a third on SG13G2 (3.5/3 against 10/3), and has no source resistor. At small currents it copies that share of the current, and at the running current the mirror's 0.1 V of degeneration makes it carry several times more, which holds su firmly at vin. The injectors are long, so that they start the reference quickly at 1.5 V without driving vref far past its final value at 3.3 V. The sizes were chosen by runs of the start-up bench at the locked corners and the crossings below, between the slowest start at ss_cold and 1.5 V and the highest peak of vref at 1.5 V with high resistors.
+MSENSE is half a mirror device on SKY130 (8/6 against 16/6) and about a third on SG13G2 (3.5/3 against 14/4.2), and has no source resistor. At small currents it copies that share of the current, and at the running current the mirror's 0.1 V of degeneration makes it carry several times more, which holds su firmly at vin. The injectors are long, so that they start the reference quickly at 1.5 V without driving vref far past its final value at 3.3 V. The sizes were chosen by runs of the start-up bench at the locked corners and the crossings below, between the slowest start at ss_cold and 1.5 V and the highest peak of vref at 1.5 V with high resistors.
 
 Benches
 ~~~~~~~
@@ -438,20 +442,20 @@ Results
      - SKY130
      - SG13G2
    * - tt
-     - 16.5, 0 V for 100 ms
-     - 17.6, 0 V for 100 ms
+     - 16.9, 0 V for 100 ms
+     - 20.7, 0 V for 100 ms
    * - ss_hot
-     - 18.3, 0 V for 100 ms
-     - 19.9, 0 V for 100 ms
+     - 18.8, 0 V for 100 ms
+     - 22.3, 0 V for 100 ms
    * - ff_cold
-     - 18.2, 0 V for 100 ms
-     - 16.3, 0 V for 1 ms
+     - 18.6, 0 V for 100 ms
+     - 19.3, 0 V for 100 ms
    * - ss_cold
-     - 35.7, 0 V for 10 us
-     - 28.5, 0 V for 1 ms
+     - 35.5, 0 V for 10 us
+     - 34.1, 0 V for 1 ms
    * - ff_hot
-     - 12.9, 0 V for 100 ms
-     - 13.4, 0 V for 100 ms
+     - 13.2, 0 V for 100 ms
+     - 14.6, 0 V for 100 ms
 
 .. list-table:: Start with the planted leaks, the worst of 1.5 and 3.3 V, in us
    :header-rows: 1
@@ -460,11 +464,11 @@ Results
      - SKY130
      - SG13G2
    * - 1 us step, ss_cold
-     - 36.0 (1.5 V)
-     - 33.1 (3.3 V)
+     - 36.6 (1.5 V)
+     - 34.1 (1.5 V)
    * - 1 us step, ff_hot
-     - 20.2 (3.3 V)
-     - 16.6 (3.3 V)
+     - 19.9 (3.3 V)
+     - 20.1 (1.5 V)
    * - 100 ms ramp, ss_cold and ff_hot
      - 0
      - 0
@@ -479,25 +483,25 @@ A review of the start-up found brown-outs that the issue's cases leave out and t
      - corners
    * - SKY130
      - 20 us at 0 V, back to 1.5 V in 1 us
-     - ss_cold 176.3, tt 79.3, ss_hot 75.5, ff_cold 66.6
+     - ss_cold 176.0, tt 78.6, ss_hot 74.5, ff_cold 66.2
    * - SKY130
      - 20 us at 0 V, back to 1.5 V in 30 us
-     - ss_cold 141.1, ss_hot 58.2, tt 52.4
+     - ss_cold 140.8, ss_hot 58.2, tt 52.2
    * - SKY130
      - 4 us at 0 V, back to 1.5 V in 1 us
-     - ss_cold 85.5, ff_cold 54.8
+     - ss_cold 83.7, ff_cold 54.3
    * - SKY130
      - 4 us at 0 V, back to 1.5 V in 30 us
-     - ss_cold 102.1
+     - ss_cold 101.3
    * - SKY130
      - 4 us at 0 V, back to 2.4 V in 1 us
-     - ss_cold 56.1
+     - ss_cold 55.5
    * - SG13G2
      - 4 us at 0 V, back to 1.5 V in 30 us
-     - ss_cold 303.2, ff_cold 72.0
+     - ss_cold 90.6
    * - SG13G2
      - 20 us at 0 V, back to 1.5 V in 30 us
-     - ss_cold 126.7
+     - ss_cold 103.4
 
 On SKY130 the node su holds about 0.67 V through a dip, clamped by MSENSE's drain junction, and the return edge lifts it further through the injectors' gates. At 1.5 V input the injectors conduct only once su is below about 0.46 V, and su falls only through RHOLD, whose 250 Mohm and capacitance give it a time constant near 100 us. The start then waits on that charge, which the requirement forbids. On SG13G2 the slow return edge leaves the mirror gate near its running value while the cascode bias has not come down, so MSENSE reports a current that the mirror does not carry and holds the injectors off. A start-up that meets these cases needs a node that falls within microseconds once the current is gone while the path still draws under 0.02 uA, and a sense that reads current that flows. Neither is designed yet.
 
@@ -506,7 +510,7 @@ The leaks lower the final vref by about 4.3 mV on both kits, as 100 pA out of nb
 Slow-ramp limit
 ~~~~~~~~~~~~~~~
 
-studies/reference/startup.py (``make -C studies/reference startup KIT=KIT JOBS=3``, 2026-12-23) ramps vin to 3.3 V in 100 ms at the locked corners and reads vin when vref last enters 0.97 to 1.03 V. The plan's first look, a dc sweep of vin from 0 to 3.3 V in 10 mV steps, agrees within its step on SG13G2. On SKY130 ngspice's dc sweep does not follow the running branch: at four corners it stops on a singular matrix at a node inside the hold resistor's model, and elsewhere it restarts from scratch at most points and lands on solutions with nodes at kilovolts. The study refuses those sweeps, so SKY130 has no sweep table, and the limit on SKY130 comes from the ramp alone.
+studies/reference/startup.py (``make -C studies/reference startup KIT=KIT JOBS=4``, 2026-12-23, run again with the present sizes) ramps vin to 3.3 V in 100 ms at the locked corners and reads vin when vref last enters 0.97 to 1.03 V. The plan's first look, a dc sweep of vin from 0 to 3.3 V in 10 mV steps, agrees within its step on SG13G2. On SKY130 ngspice's dc sweep does not follow the running branch: at four corners it stops on a singular matrix at a node inside the hold resistor's model, and elsewhere it restarts from scratch at most points and lands on solutions with nodes at kilovolts. The study refuses those sweeps, so SKY130 has no sweep table, and the limit on SKY130 comes from the ramp alone.
 
 .. list-table:: vin at which vref enters 0.97 to 1.03 V on a 100 ms ramp to 3.3 V (V)
    :header-rows: 1
@@ -517,11 +521,11 @@ studies/reference/startup.py (``make -C studies/reference startup KIT=KIT JOBS=3
      - SG13G2, dc sweep
    * - tt
      - 1.237
-     - 1.102
+     - 1.103
      - 1.11
    * - ss_hot
      - 1.232
-     - 1.141
+     - 1.142
      - 1.15
    * - ff_cold
      - 1.284
@@ -539,7 +543,7 @@ studies/reference/startup.py (``make -C studies/reference startup KIT=KIT JOBS=3
 Release
 ~~~~~~~
 
-The study characterises the detector alone in the dc: MPB as a diode with its source resistor sets pg for a current sunk from pg, MSENSE and RHOLD read it, and the injectors' drains sit at 1.0 V (ncas) and 0.7 V (nbias). The release is the current at which the injectors carry less than 1 % of what they carry with no current, and the table gives it as a fraction of the reference current at ss_cold and 1.5 V (27.2 nA on SKY130, 21.2 nA on SG13G2). The injection is released at 9 % of that current on SKY130 and 14 % on SG13G2 at ss_cold and 1.5 V, and later at higher input, because RHOLD then draws more.
+The study characterises the detector alone in the dc: MPB as a diode with its source resistor sets pg for a current sunk from pg, MSENSE and RHOLD read it, and the injectors' drains sit at 1.0 V (ncas) and 0.7 V (nbias). The release is the current at which the injectors carry less than 1 % of what they carry with no current, and the table gives it as a fraction of the reference current at ss_cold and 1.5 V (27.2 nA on SKY130, 21.3 nA on SG13G2). The injection is released at 9 % of that current on SKY130 and 13 % on SG13G2 at ss_cold and 1.5 V, and later at higher input, because RHOLD then draws more.
 
 .. list-table:: Release current, and fraction of the ss_cold current at 1.5 V
    :header-rows: 1
@@ -552,28 +556,28 @@ The study characterises the detector alone in the dc: MPB as a diode with its so
    * - tt
      - 3.59 nA, 0.13
      - 9.28 nA, 0.34
-     - 5.12 nA, 0.24
-     - 9.85 nA, 0.46
+     - 5.02 nA, 0.24
+     - 9.66 nA, 0.45
    * - ss_hot
      - 3.52 nA, 0.13
      - 8.58 nA, 0.32
-     - 5.12 nA, 0.24
+     - 5.02 nA, 0.24
      - 9.85 nA, 0.46
    * - ff_cold
      - 3.52 nA, 0.13
      - 9.66 nA, 0.36
-     - 5.23 nA, 0.25
-     - 10.05 nA, 0.47
+     - 5.02 nA, 0.24
+     - 9.66 nA, 0.45
    * - ss_cold
      - 2.41 nA, 0.09
      - 7.04 nA, 0.26
-     - 2.94 nA, 0.14
-     - 5.89 nA, 0.28
+     - 2.83 nA, 0.13
+     - 5.66 nA, 0.27
    * - ff_hot
      - 5.02 nA, 0.18
      - 12.01 nA, 0.44
-     - 9.10 nA, 0.43
-     - 16.82 nA, 0.79
+     - 8.92 nA, 0.42
+     - 16.49 nA, 0.77
 
 By hand at ss_cold and 1.5 V on SKY130: the injectors are at 1 % of their 188 nA when their source-gate voltage has fallen to that of a 0.5/16 device at about 1.9 nA, 1.24 V less n V_T ln(20 / 1.9) with n V_T = 28 mV, so 1.17 V, and su has risen to 0.33 V. RHOLD is then 288 Mohm (the high sheet, 2300 against 2000 ohm) and draws 1.15 nA, which MSENSE, half a mirror device, carries at a reference current of 2.3 nA. The study gives 2.41 nA.
 
@@ -594,7 +598,7 @@ The same study takes the operating point of the running reference twice, as buil
      - 5.99, 13.19
      - 10, 37
      - 5.36, 11.78
-     - 0.02, 0.14
+     - 0.02, 0.15
    * - ss_hot
      - 5.21, 11.47
      - 14, 44
@@ -614,14 +618,14 @@ The same study takes the operating point of the running reference twice, as buil
      - 7.05, 15.51
      - 10, 32
      - 8.17, 17.98
-     - 1.3, 7.8
+     - 1.3, 7.9
 
 The path draws at most 15.5 nA on SKY130 and 18.0 nA on SG13G2, at 3.3 V and the low-resistance corners, against the 0.02 uA share, and ff_cold stays below ff_hot on both kits. By hand on SKY130 at ff_hot, 3.3 V over 0.85 of 250.4 Mohm is 15.5 nA. The injectors leak a few picoamperes at most, about what ngspice's gmin of 1e-12 S passes across a junction, and move vref by at most 44 uV. On SKY130 the card's temperature coefficient, which ngspice drops, would raise the current at 85 C to about 18 nA in silicon, which the sizing allows for.
 
 Crossings
 ---------
 
-studies/reference runs both benches once, outside CI, at the crossings of the plan and at the locked corners through its own model headers: ss with low and ff with high resistors at -40 and 85 C, tt with high and low resistors, and on SG13G2 every MOS corner against every hbt corner, with typical and opposite resistors. The ref bench runs at 1.5, 2.4 and 3.3 V and the start-up at 1.5 and 3.3 V, so the slow-cold and fast-hot crossings at 1.5 V input are among them. The results are in studies/reference/KIT.csv, made again with the present start-up by ``make -C studies/reference KIT=KIT JOBS=4`` on 2026-12-23 (65 runs on SKY130 in 143 s, 155 on SG13G2 in 174 s). A test runs ``signoff sim`` at the locked corners and holds the study's rows to it within 0.1 mV.
+studies/reference runs both benches once, outside CI, at the crossings of the plan and at the locked corners through its own model headers: ss with low and ff with high resistors at -40 and 85 C, tt with high and low resistors, and on SG13G2 every MOS corner against every hbt corner, with typical and opposite resistors. The ref bench runs at 1.5, 2.4 and 3.3 V and the start-up at 1.5 and 3.3 V, so the slow-cold and fast-hot crossings at 1.5 V input are among them. The results are in studies/reference/KIT.csv, made again with the present sizes by ``make -C studies/reference KIT=KIT JOBS=4`` on 2026-12-23 (65 runs on SKY130 in 101 s, 155 on SG13G2 in 135 s). A test runs ``signoff sim`` at the locked corners and holds the study's rows to it within 0.1 mV.
 
 .. list-table:: Worst cases over the crossings and the locked corners
    :header-rows: 1
@@ -631,32 +635,32 @@ studies/reference runs both benches once, outside CI, at the crossings of the pl
      - SG13G2
    * - lowest vref
      - 0.9856 V, ss_cold with low resistors, 1.5 V
-     - 0.9914 V, ff_hot with wcs resistors and bcs hbt, 1.5 V
+     - 0.9909 V, ff_hot with wcs resistors and bcs hbt, 1.5 V
    * - highest vref
      - 1.0004 V, tt, 3.3 V
-     - 1.0124 V, ss_hot with bcs resistors and wcs hbt, 3.3 V
+     - 1.0126 V, ss_hot with bcs resistors and wcs hbt, 3.3 V
    * - worst distance from 1.0 V
      - 14.4 mV
-     - 12.4 mV
+     - 12.6 mV
    * - worst line shift, vref and current
-     - 0.081 %, 0.180 %, ss_cold with low resistors
-     - 0.004 %, 0.006 %, hot corners
+     - 0.082 %, 0.181 %, ss_cold with low resistors
+     - 0.003 %, 0.005 %, hot corners
    * - highest iq, at 3.3 V
      - 0.292 uA, ff_hot
-     - 0.391 uA, ff_hot
+     - 0.389 uA, ss_hot with bcs resistors and bcs hbt
    * - slowest start-up
-     - 41.6 us, ff_cold with high resistors, 1.5 V
-     - 38.4 us, ss_cold, 3.3 V
+     - 41.0 us, ff_cold with high resistors, 1.5 V
+     - 38.0 us, ss_cold with wcs resistors, 1.5 V
    * - highest vref on the way up
-     - 1.033 V, ff_cold with high resistors, 1.5 V
-     - 1.018 V, ff_hot with bcs resistors, 1.5 V
+     - 1.028 V, ff_cold with high resistors, 1.5 V
+     - 1.041 V, ff_hot with bcs resistors, 3.3 V
 
-No crossing misses a target. With an earlier step of the start-up's sizes (MSENSE 5/6 and MINJB 0.42/10) vref peaked at 1.071 V at ff_cold with high resistors on SKY130, at 1.059 V at ff_hot and 1.054 V at tt, both with high resistors, all at 1.5 V: high resistors lower the reference's current against injectors that do not follow them. A larger MSENSE (8/6) and a longer MINJB (0.42/14) mended it, and the crossings were run again. The closest figure now is the SG13G2 iq at ff_hot, 9 nA under the 0.40 uA of ref_iq. On SG13G2 the resistor corner moves vref by about 18 mV at a fixed MOS and hbt corner, because it moves the PNP's emitter current by 1.67 times and V_EB with it, so the worst crossings there are hot corners with the resistors at an extreme.
+No crossing misses a target. With an earlier step of the start-up's sizes (MSENSE 5/6 and MINJB 0.42/10) vref peaked at 1.071 V at ff_cold with high resistors on SKY130, at 1.059 V at ff_hot and 1.054 V at tt, both with high resistors, all at 1.5 V: high resistors lower the reference's current against injectors that do not follow them. A larger MSENSE (8/6) and a longer MINJB (0.42/14) mended it, and the crossings were run again. The closest figures now are the SG13G2 iq, 11 nA under the 0.40 uA of ref_iq, and its peak at ff_hot, 9 mV under the 1.05 V of ref_peak. The larger SG13G2 pair units carry more charge on nbias, which the injectors overdrive a little further at 3.3 V, so the peak rose from 1.018 to 1.041 V with them. On SG13G2 the resistor corner moves vref by about 18 mV at a fixed MOS and hbt corner, because it moves the PNP's emitter current by 1.67 times and V_EB with it, so the worst crossings there are hot corners with the resistors at an extreme.
 
 Hand figures against the simulation
 -----------------------------------
 
-The hand sizing predicts vref and the reference current at each corner from the device table. At tt the schematic agrees within 0.1 mV and 0.1 % on both kits. At the other corners vref agrees within 4.4 mV on SKY130 and 0.8 mV on SG13G2, and the current within 1 %.
+The hand sizing predicts vref and the reference current at each corner from the device table. At tt the schematic agrees within 0.1 mV and 0.1 % on both kits. At the other corners vref agrees within 4.4 mV on SKY130 and 0.6 mV on SG13G2, and the current within 1 %.
 
 .. list-table:: vref (V) and current (nA) at 2.4 V, hand sizing against the schematic runs above
    :header-rows: 1
@@ -674,28 +678,253 @@ The hand sizing predicts vref and the reference current at each corner from the 
    * - ss_hot
      - 0.9891, 40.1
      - 0.9929, 40.4
-     - 0.9935, 43.7
-     - 0.9934, 43.7
+     - 0.9936, 43.6
+     - 0.9933, 43.6
    * - ff_cold
      - 0.9903, 37.1
      - 0.9868, 36.9
      - 1.0068, 35.8
-     - 1.0067, 35.7
+     - 1.0070, 35.8
    * - ss_cold
      - 0.9908, 27.4
      - 0.9871, 27.2
-     - 0.9948, 21.3
-     - 0.9940, 21.2
+     - 0.9949, 21.3
+     - 0.9942, 21.3
    * - ff_hot
      - 0.9922, 54.6
      - 0.9966, 55.1
-     - 1.0089, 73.4
-     - 1.0097, 73.4
+     - 1.0089, 73.3
+     - 1.0095, 73.4
 
 Mismatch
 --------
 
-Forty fixed-seed mismatch samples at tt, the row ref_vref_mismatch of ``signoff run signoff/ldo_KIT.toml`` on 2026-12-23, give a vref sigma of 8.1 mV on SKY130 (0.984 to 1.019 V) and 7.4 mV on SG13G2 (0.985 to 1.020 V). With the first start-up the same run gave 10.3 and 7.1 mV. The start-up does not act on vref in the running state (section Start-up), but its devices change which random numbers the fixed seeds give each device, so the two figures are two draws of the same spread, and a sigma from 40 samples is uncertain by about 11 %. The plan's budget (section Budgets) now gives the reference's mismatch 18 mV at three sigma, and neither kit meets it yet: three sigma is 24 mV on SKY130 and 22 mV on SG13G2 in this run. Larger mirror devices lower the sigma but slow the start-up at ss_cold, so this is where the area stopped (V1). vdd1_mismatch and vdd1_3sigma stand in signoff/pending with these figures.
+The plan gives the reference's mismatch 18 mV of the vdd1 error at three sigma (section Budgets of the plan). Two own rows hold it on the schematic: ref_vref_3sigma, one standard deviation of vref over 40 fixed-seed samples at most 6 mV at 1.5 and 3.3 V input at tt, ss_cold and ff_hot, and ref_vref_mismatch, every one of the 40 samples at tt within 0.97 to 1.03 V. ``signoff run signoff/ldo_KIT.toml`` on 2026-12-23 meets both on SG13G2 and misses ref_vref_3sigma on SKY130, which stands in signoff/pending with its figure.
+
+.. list-table:: vref over 40 fixed-seed samples, in V and mV
+   :header-rows: 1
+
+   * - kit
+     - corner and input
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - SKY130
+     - tt, 1.5 V
+     - 1.0008
+     - 8.51
+     - 0.9810
+     - 1.0172
+   * - SKY130
+     - tt, 3.3 V
+     - 1.0016
+     - 8.51
+     - 0.9817
+     - 1.0179
+   * - SKY130
+     - ss_cold, 1.5 V
+     - 0.9875
+     - 8.37
+     - 0.9676
+     - 1.0036
+   * - SKY130
+     - ff_hot, 3.3 V
+     - 0.9981
+     - 8.74
+     - 0.9780
+     - 1.0148
+   * - SG13G2
+     - tt, 1.5 V
+     - 1.0003
+     - 4.62
+     - 0.9903
+     - 1.0109
+   * - SG13G2
+     - tt, 3.3 V
+     - 1.0009
+     - 4.62
+     - 0.9908
+     - 1.0114
+   * - SG13G2
+     - ss_cold, 1.5 V
+     - 0.9945
+     - 4.48
+     - 0.9842
+     - 1.0047
+   * - SG13G2
+     - ff_hot, 3.3 V
+     - 1.0106
+     - 4.79
+     - 1.0007
+     - 1.0215
+
+The tt rows come from the run above, the ss_cold and ff_hot rows from ``signoff sim signoff/ldo_KIT.toml ref --schematic --samples 40 --corner ss_cold --at vdd=1.5`` and ``--corner ff_hot --at vdd=3.3`` on the same day, which ref_vref_3sigma now runs in CI too. A sigma from 40 samples is uncertain by about 11 %. On SG13G2 three sigma is at most 14.4 mV, at ff_hot. On SKY130 it is 25.5 mV at tt and 26.2 mV at ff_hot, and at ss_cold and 1.5 V one sample lies at 0.9676 V, below the 0.97 V that ref_vref_mismatch asks at tt (V13).
+
+Sensitivity
+~~~~~~~~~~~
+
+studies/reference/mismatch.py splits sigma(vref) into the shares of the devices by a first-order analysis. It finds the running state by a power-up transient, takes the operating point from there with a source of 0 V at each device's offset node (the gate of a MOS, one end of a resistor, the PNP's emitter), and steps each source by 1 mV up and down to get the sensitivity of vref to it. Each device is then simulated alone, its terminals held at their operating-point voltages, over 200 fixed-seed samples of the kit's mismatch models. The spread of its current over the slope of that current against the same node is the device's own offset sigma, so threshold and current-factor mismatch are both in it. A device's share is the product of the two, and a group's share and the total are root sums of squares. The same run takes the operating point of the whole cell over 40 fixed-seed samples as a check. The tables below were made by ``make -C studies/reference mismatch KIT=KIT JOBS=4`` on 2026-12-23 (56 s on SG13G2, 62 s on SKY130) and are kept in studies/reference/mismatch_KIT.csv (each device) and mismatch_cell_KIT.csv (the cell).
+
+.. list-table:: Shares of sigma(vref) in mV, and of its variance in %
+   :header-rows: 1
+
+   * - group
+     - SKY130 tt, 2.4 V
+     - SKY130 ss_cold, 1.5 V
+     - SG13G2 tt, 2.4 V
+     - SG13G2 ss_cold, 1.5 V
+   * - PMOS mirror (MPA, MPB, MPI, MPO1, MPO2)
+     - 6.92, 59 %
+     - 6.96, 62 %
+     - 2.54, 39 %
+     - 2.59, 42 %
+   * - pair units (MNA, MNB1 to MNB8)
+     - 4.89, 29 %
+     - 4.93, 31 %
+     - 2.58, 40 %
+     - 2.64, 44 %
+   * - source resistors (RSA to RSO2, RSBIAS)
+     - 2.87, 10 %
+     - 2.28, 7 %
+     - 1.75, 18 %
+     - 1.37, 12 %
+   * - R4 and R5
+     - 0.78, 0.8 %
+     - 0.54, 0.4 %
+     - 0.55, 1.8 %
+     - 0.38, 0.9 %
+   * - R1
+     - 0.70, 0.6 %
+     - 0.56, 0.4 %
+     - 0.44, 1.2 %
+     - 0.34, 0.7 %
+   * - NMOS cascodes, PMOS cascodes and their bias, RC, the PNP, the start-up
+     - 0.12 at most
+     - 0.12 at most
+     - under 0.01
+     - under 0.01
+   * - total, first order
+     - 9.01
+     - 8.86
+     - 4.09
+     - 3.97
+   * - cell, 40 samples
+     - 8.56
+     - 8.35
+     - 4.62
+     - 4.47
+
+On SKY130 a single device carries the most: MPB, the mirror device of the Q side, whose offset moves both output copies and the pair's current ratio together (sensitivity 4.65, own sigma 1.3 mV), then MNA (sensitivity 4.96, own sigma 0.93 mV). The NMOS offsets reach vref through the PTAT gain over the pair voltage, reduced by the body effect of the Q units (about 5.0 on SKY130 and 6.3 on SG13G2). The start-up's devices carry nothing once the reference runs, because MSENSE's copy only lifts su and the injectors are off. The first-order total and the cell's 40 samples agree within 6 % on SKY130 and 12 % on SG13G2, inside the uncertainty of 40 samples. The cell's 40 operating points and the sign-off command's 40 transient runs at tt use the same seeds and give the same sigma within 0.05 mV, which compares the study's check with a second simulation of another kind.
+
+Hand prediction
+~~~~~~~~~~~~~~~
+
+The hand sizing (vref_sigma in sizing/reference.py) predicts sigma(vref) from the kit's mismatch figures. They are the matching constants of the SKY130 model library (threshold 8.2 mV um for the 5 V NMOS and 12 mV um for the 5 V PMOS, 4.64 % um for the body of res_xhigh_po, each over the square root of the drawn area) and the mismatch parameters of the SG13G2 HV MOS models and rhigh card (threshold 7 and 4.5 mV um, sheet 5 % um). The pair units reach vref with the gain PTAT / V_R times n_eff / n, the diode's slope factor n taken from the device table, MNA in full and the eight Q units averaged. A mirror device's current error is its threshold sigma over n_p V_T (1 + x) plus its source resistor's sigma times x / (1 + x), with x the degeneration drop over n_p V_T. MPB's error reaches vref as PTAT (1 + 1 / ln Q), MPA's as PTAT / ln Q, and each output copy's as PTAT / 2. R1 reaches vref as PTAT times its sigma, and R4 and R5 through the vref equation. The cascodes, the PNP and the start-up are left out.
+
+.. list-table:: sigma(vref) at tt in mV, by hand, by the first-order study and over 40 samples
+   :header-rows: 1
+
+   * - kit
+     - hand
+     - first-order study
+     - 40 samples
+   * - SKY130
+     - 9.02 (mirror 7.37, pair 4.41, source resistors 2.57)
+     - 9.01
+     - 8.56 (study), 8.51 (signoff)
+   * - SG13G2
+     - 4.10 (mirror 3.02, pair 2.36, source resistors 1.31)
+     - 4.09
+     - 4.62 (study), 4.62 (signoff)
+
+tests/test_sizing.py holds the hand figure to the 40-sample run at tt in studies/reference/mismatch_cell_KIT.csv within 30 %, and the hand formula to a calculation with round numbers. The hand model gives the mirror devices too much and their source resistors too little. Their bodies sit at vin, not at their sources, so a source resistor acts through the source transconductance, which a run at tt put at 1.33 times the gate's on a SKY130 32/6 device and 1.48 times on the SG13G2 mirror device, and not through the gate's alone. With that factor the SG13G2 mirror term falls to about 2.3 mV and the source-resistor term rises to about 1.5 mV, near the study.
+
+Changes and attempts
+~~~~~~~~~~~~~~~~~~~~
+
+The spread was lowered where the table points, by lowering a device's sensitivity or its own sigma, and each change was kept only if the start-up rows still held at ss_cold. R1 is drawn on both kits as four parallel strips, each four times R1, which costs area only and takes R1 from about 2.8 mV to 0.7 mV on SKY130. On SG13G2 the pair units grew to four times their area (40/8 against 20/4) and the mirror to twice (14/4.2 against 10/3). SG13G2 then starts within 38 us at ss_cold, peaks at 1.041 V at ff_hot and draws 0.389 uA at ff_hot, so every other row still holds.
+
+SKY130 could not keep its start-up with any of these. Its mirror gate pg must fall by about 1.2 V at every start, pulled by the Q branch, whose current R1 limits, so every square micron of mirror gate adds to the start. More degeneration takes headroom at 1.5 V, squeezes the NMOS cascode into its linear region and leaves a slow tail. The table gives the single levers and the three recorded attempts at a start-up that carries larger devices. The sigma is that of the cell over 40 samples at tt and 2.4 V by the study's check, and the start-up is ref_startup at ss_cold. All came from design runs on netlist copies of the schematic outside the tree, on 2026-12-23, except the first attempt, which was sized, netlisted and run with ``signoff sim`` in the tree before it was set back. Those copies are not kept.
+
+.. list-table:: SKY130 changes against the start-up at ss_cold
+   :header-rows: 1
+
+   * - change
+     - sigma (mV)
+     - ref_startup, 1.5 and 3.3 V (us)
+   * - as built before, R1 in one piece
+     - 8.16
+     - 36.7, 30.2
+   * - R1 in four strips, the design as built now
+     - 8.13
+     - 37.0, 23.8
+   * - mirror devices at four times their area
+     - 6.24
+     - 121.7, 86.4
+   * - pair units at four times their area
+     - 7.29
+     - 100.5, 196.8, with vref ringing up to 1.185 V
+   * - pair units at twice their area, R1 in strips
+     - 7.57
+     - 63.9, 38.4
+   * - twice the degeneration (0.2 V), R1 in strips
+     - 6.22
+     - 72.2, 37.5
+   * - attempt 1: twice the degeneration, mirror 32/6, pair units 28/5.6, R1 in strips, cascode drop 0.25 V
+     - 4.76
+     - 89.8, 50.7, and vref 0.975 V at ss_cold and 1.5 V against ref_vref's 0.98 V
+   * - attempt 2: attempt 1 with a PMOS from pg to ground, su on its gate, to pull the mirror gate down during the start
+     - not run, the added device being off once the reference runs
+     - 77.4, 39.2
+   * - attempt 3: attempt 1 with an inverter of su driving an NMOS pull-down on pg
+     - not run
+     - never starts: pg is pulled down before nbias rises, the cascode bias stays off, and MSENSE reads a current that does not flow (V16)
+   * - attempt 3 again: mirror and pair units at four times their area, R1 in strips, the pull-down in series with an NMOS on nbias
+     - 4.68 without the pull-down
+     - 113.3, 88.9, with vref ringing up to 1.073 V
+
+The SKY130 mismatch share therefore waits for a start-up that also drives pg down while it injects, and only once nbias is up, without faking the sensed current. That is the start-up that V15 and V16 ask for as well. Until then SKY130 keeps the area it had, with R1 in strips, and ref_vref_3sigma stands in signoff/pending at 8.51 mV.
+
+What the SKY130 spread leaves of the vdd1 window: the plan sums the reference's error over corners (20 mV), the random terms in a root sum (reference mismatch and the amplifier's 10 mV) and regulation (5 mV) against the 50 mV window. With the reference at 26.2 mV at three sigma the root sum is 28.0 mV, and with the full 20 mV share over corners the sum is 53.0 mV, 3 mV over the window. The reference over corners and crossings stands at 14.4 mV (section Crossings), which gives 47.4 mV, so the window holds only while the untrimmed error stays there, with 2.6 mV to spare for the amplifier and the layout. On SG13G2 the root sum is 17.5 mV and the sum 42.5 mV with the full corner share.
+
+Area
+----
+
+The reference's area is estimated from its gate areas and its resistor bodies, w times l of every instance in the device table (``python3 designs/reference/schematic.py KIT --area``, 2026-12-23). The layout will be larger by its spacing, wells and guard rings.
+
+.. list-table:: Gate and resistor body areas in um2
+   :header-rows: 1
+
+   * - part
+     - SKY130
+     - SG13G2
+   * - pair units, NMOS cascodes
+     - 800, 80
+     - 3200, 80
+   * - PMOS mirror, its cascodes, cascode bias
+     - 480, 200, 8
+     - 294, 200, 3
+   * - start-up devices
+     - 62
+     - 15
+   * - gates in all
+     - 1630
+     - 3792
+   * - R1 (four strips), R4, R5, RC
+     - 1509, 1408, 411, 356
+     - 3378, 5936, 970, 1158
+   * - source resistors (six)
+     - 712
+     - 2316
+   * - hold resistor (ten segments)
+     - 11880
+     - 43203
+   * - resistor bodies in all
+     - 16276
+     - 56961
+
+The hold resistor takes most of it, 250 and 280 Mohm at 2000 and 1360 ohm a square, 34 mm and 86 mm of poly. The mismatch change added about 1400 um2 on SKY130 (R1) and 5700 um2 on SG13G2 (R1 and the pair units).
 
 What is open
 ------------
@@ -703,10 +932,11 @@ What is open
 - The reference has no layout. Its rows stand in signoff/pending for both kits, and the cell stands as cell:KIT:reference.
 - The start-up misses ref_brownout_edges on both kits: short brown-outs, returns to the bottom of the input range and slow return edges (section Start-up, V15 and V16).
 - The start-up's release and its peak rest on the hold resistor's capacitance as the model spreads it over ten segments (V14). The extracted netlist of the layout decides them.
-- The SG13G2 reference draws 0.391 uA at ff_hot and 3.3 V against the 0.40 uA of ref_iq, 18 nA of it in the start-up path. Its current spreads from 0.53 times its tt value at ss_cold to 1.84 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
+- The SG13G2 reference draws 0.389 uA at ff_hot and 3.3 V against the 0.40 uA of ref_iq, 18 nA of it in the start-up path. Its current spreads from 0.53 times its tt value at ss_cold to 1.83 times at ff_hot, wider than the 1.6 times that the plan's quiescent budget assumes for the branches fed by the reference.
 - On SKY130 ngspice's dc sweep of vin does not follow the running branch, so the slow-ramp limit there comes from a transient ramp only (section Start-up).
 - vref follows fast input steps for a few microseconds, since nothing filters it. In a review run with the first start-up a step from 1.5 to 3.3 V in 1 us lifted vref to 1.43 V on SKY130 and 1.14 V on SG13G2, and the step back dipped it to 0.63 V and 0.85 V. The regulator's line-step and PSRR benches will judge what reaches vdd1.
 - The port loads that V12 names (1 pF on nbias or ncas, 1 nA of dc load on vref, nbias or ncas) were run with the first start-up and not again.
-- Mismatch was run at tt only, as the locked mismatch rows ask. At ss_cold and 1.5 V a review run of 40 samples gave 0.961 to 1.006 V on SKY130 with the first start-up, below 0.97 V. The mismatch of vref is above the plan's share on both kits (see Mismatch).
-- The figures above marked as from a review run or a design run come from decks run on copies of the schematics outside the tree, on 2026-12-23. Those decks are not kept, so the figures cannot be made again from the tree.
+- SKY130 misses ref_vref_3sigma at 8.51 mV against 6 mV, because its start-up does not carry larger mirror or pair devices up within 50 us at ss_cold (section Mismatch, design review B1). The vdd1 window then holds only while the reference's untrimmed error over corners stays near its present 14.4 mV. At ss_cold and 1.5 V one of the 40 SKY130 samples lies at 0.9676 V, below the 0.97 V that ref_vref_mismatch asks at tt (V13).
+- The hold resistor is most of the reference's area (about 12000 um2 of poly body on SKY130 and 43000 um2 on SG13G2, section Area), which the regulator's area row must carry.
+- The figures above marked as from a review run or a design run, and the SKY130 changes and attempts of section Mismatch, come from decks run on copies of the schematics outside the tree, on 2026-12-23. Those decks are not kept, so the figures cannot be made again from the tree.
 - The ref bench holds iref at 1.0 V. A run with 0.5 V there at ff_cold and ff_hot, 3.3 V, moved the current by less than 0.01 %. Lower voltages were not run.

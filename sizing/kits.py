@@ -76,6 +76,9 @@ KITS = {
             tc1=0.0, tc2=0.0, tnom=25.0, corners={"high": 2300.0, "low": 1700.0},
             card_tc1=-2.47e-3, card_tc2=2.7e-6),
         "units": "",
+        # matching constants of the SKY130 model library: the threshold's delvto and the resistor body's rbody take
+        # A / sqrt(l w mult), l and w in um; nmos and pmos in V um, resistor relative in um
+        "mismatch": {"nmos": 8.2e-3, "pmos": 12.0e-3, "resistor": 4.64e-2},
     },
     "sg13g2": {
         "process": "sg13g2",
@@ -89,6 +92,12 @@ KITS = {
             narrow=0.0, narrow_below=0.0, head=80.0, head_offset=0.0, head_per_width=True,
             tc1=-2.3e-3, tc2=2.1e-6, tnom=27.0, corners={"wcs": 1700.0, "bcs": 1020.0}),
         "units": "u",
+        # the HV MOS mismatch parameters of the SG13G2 models, delvto = A / sqrt(m l w) in um, and smm_rsh = 5 %um of
+        # the rhigh card in the resistor mismatch models. r3_cmc divides it by sqrt(l w) with the width that the
+        # subcircuit hands it, w - 0.04 um, and adds a width term smm_w = 0.01 um^1.5: together some 10 % more on a
+        # 0.5 um rhigh, left out here. The current factor's factuo (0.5 and 0.4 %um) is left out too, since in weak
+        # inversion it adds n V_T sigma_beta, about 0.02 mV
+        "mismatch": {"nmos": 7e-3, "pmos": 4.5e-3, "resistor": 5e-2},
     },
 }
 

@@ -24,6 +24,7 @@ DESIGN = {
     "hold_current": 18e-9,
     "hold_input": 3.3,
     "hold_segments": 10,
+    "r1_strips": 4,
 }
 
 # device sizes in um, as (w, l); the pair units, the mirror, the cascode bias and the start-up
@@ -38,15 +39,21 @@ SIZES = {
     "inject_bias": (0.42, 14.0),
 }
 
-# SG13G2: a smaller mirror, whose matching holds with less area and which starts faster at ss_cold; a bias diode,
-# and injectors, within the model's 10 um length
-KIT_SIZES = {"sg13g2": {"mirror": (10.0, 3.0), "bias": (0.3, 10.0), "sense": (3.5, 3.0),
+# SG13G2: pair units of four times the area and a mirror of twice its first area, for the mismatch share, which its
+# start-up still carries up in time at ss_cold and the SKY130 start-up does not; a bias diode, and injectors, within
+# the model's 10 um length
+KIT_SIZES = {"sg13g2": {"unit": (40.0, 8.0), "mirror": (14.0, 4.2), "bias": (0.3, 10.0), "sense": (3.5, 3.0),
                         "inject_cascode": (0.3, 10.0), "inject_bias": (0.3, 5.0)}}
 
 
 def sizes(kit):
     kit_figures(kit)
     return dict(SIZES, **KIT_SIZES.get(kit, {}))
+
+
+def design_of(kit, changes=None):
+    kit_figures(kit)
+    return dict(DESIGN, **(changes or {}))
 
 
 def fingers(kit, width):
@@ -103,10 +110,12 @@ def reference_voltage(current, veb, r4, r5):
 
 @dataclass
 class Figures:
-    """the device characterisation of one kit: pair voltage and emitter-base voltage against current"""
+    """the device characterisation of one kit: pair voltage, emitter-base voltage and the gate-source voltage of
+    each MOS diode against current"""
     kit: str
     pair: dict = field(default_factory=dict)
     emitter: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
 
     @staticmethod
     def _interpolate(points, current, what):
@@ -131,6 +140,21 @@ class Figures:
         if key not in self.emitter:
             raise SizingError(f"{self.kit}: no emitter-base voltage at {corner}, {temp_c} C")
         return self._interpolate(self.emitter[key], current, f"emitter-base voltage at {corner}, {temp_c} C")
+
+    def gate_source(self, device, size, process, temp_c, current):
+        """V_GS of the diode-connected nmos or pmos of size (w, l)"""
+        w, l = size
+        key = (device, (float(w), float(l)), process, float(temp_c))
+        what = f"{device} {w:g}/{l:g} gate-source voltage at {process}, {temp_c} C"
+        if key not in self.gate:
+            raise SizingError(f"{self.kit}: no {what}")
+        return self._interpolate(self.gate[key], current, what)
+
+    def gate_slope(self, device, size, temp_c, current):
+        """the slope factor of the diode at tt around current, (V_GS(2 I) - V_GS(I / 2)) / (V_T ln 4)"""
+        rise = (self.gate_source(device, size, "tt", temp_c, 2 * current)
+                - self.gate_source(device, size, "tt", temp_c, current / 2))
+        return rise / (thermal_voltage(temp_c) * math.log(4))
 
 
 def read_figures(kit, path=None):
@@ -159,6 +183,10 @@ def read_figures(kit, path=None):
                 points = figures.emitter.setdefault((corner, temp), [])
                 if (current, volts) not in points:
                     points.append((current, volts))
+            elif quantity == "vgs":
+                for kind in ("nmos", "pmos"):
+                    if figures_of_kit[kind] in device:
+                        figures.gate.setdefault((kind, size_of_row, row["process"], temp), []).append((current, volts))
     if not figures.pair or not figures.emitter:
         raise SizingError(f"{path} holds no pair voltage or no emitter-base voltage of the design's devices")
     return figures
@@ -199,6 +227,7 @@ class Sizing:
     lengths: dict
     outputs: int
     hold: float
+    design: dict = field(default_factory=dict)
 
 
 def _emitter(figures, corner, temp, vref, r5):
@@ -210,7 +239,7 @@ def _emitter(figures, corner, temp, vref, r5):
 
 
 def size(kit, figures=None, design=None):
-    design = dict(DESIGN, **(design or {}))
+    design = design_of(kit, design)
     figures = figures or read_figures(kit)
     resistor = kit_figures(kit)["resistor"]
     ratio, current, target, outputs = design["ratio"], design["current"], design["vref"], design["outputs"]
@@ -253,13 +282,18 @@ def size(kit, figures=None, design=None):
 
     ohms = {"r1": r1, "r4": r4, "r5": r5, "rc": design["cascode_drop"] / current,
             "rs": design["degeneration_drop"] / current}
+    strips = design["r1_strips"]
+    if not (isinstance(strips, int) and strips >= 1):
+        raise SizingError(f"r1 strips = {strips} must be a whole number of at least 1")
+    ohms["r1"] = r1 * strips
     lengths = {name: resistor.length(value) for name, value in ohms.items()}
     segments = design["hold_segments"]
     if not (isinstance(segments, int) and segments >= 1):
         raise SizingError(f"hold segments = {segments} must be a whole number of at least 1")
     hold = hold_resistance(kit, design["hold_current"], design["hold_input"])
     lengths["hold"] = resistor.length(hold / segments)
-    return Sizing(kit, n, r1, r4, r5, current, share * gain * vr_typical / target, corners, lengths, outputs, hold)
+    return Sizing(kit, n, r1, r4, r5, current, share * gain * vr_typical / target, corners, lengths, outputs, hold,
+                  design)
 
 
 def _hbt(kit, process):
@@ -278,6 +312,101 @@ def _corner_list(kit):
         ("ss_cold", "ss", -40.0, high),
         ("ff_hot", "ff", 85.0, low),
     ]
+
+
+# the groups of the mismatch spread, by the terms of vref_sigma
+SPREAD_GROUPS = {
+    "pair units": ("MNA", "MNB"),
+    "PMOS mirror": ("MPA", "MPB", "MPO"),
+    "source resistors": ("RSA", "RSB", "RSO"),
+    "R1": ("R1",),
+    "R4 and R5": ("R4", "R5"),
+}
+
+
+@dataclass
+class Spread:
+    """the first-order mismatch spread of vref: each term, each group and the total, as sigmas in V"""
+    kit: str
+    terms: dict
+    groups: dict
+    total: float
+
+    def largest(self):
+        return max(self.groups, key=self.groups.get)
+
+
+def mismatch_figures(kit):
+    figures = kit_figures(kit)
+    if "mismatch" not in figures:
+        raise SizingError(f"kit = {kit!r} has no mismatch figures")
+    missing = [kind for kind in ("nmos", "pmos", "resistor") if kind not in figures["mismatch"]]
+    if missing:
+        raise SizingError(f"kit = {kit!r} has no mismatch figure for {', '.join(missing)}")
+    return figures["mismatch"]
+
+
+def matching(constant, w, l, what):
+    """the sigma of one device, constant / sqrt(w l), w and l in um"""
+    if not (w > 0 and l > 0):
+        raise SizingError(f"{what}: w = {w} um and l = {l} um must both be above 0")
+    return constant / math.sqrt(w * l)
+
+
+def vref_sigma(kit, sizing=None, figures=None):
+    """the mismatch spread of vref by hand, to first order in weak inversion at tt, 27 C and the design current.
+    The PNP, the NMOS and PMOS cascodes and the start-up are left out, each below 0.1 mV in the mismatch study"""
+    constants = mismatch_figures(kit)
+    figures = figures or read_figures(kit)
+    sizing = sizing or size(kit, figures)
+    design = sizing.design or design_of(kit)
+    resistor = kit_figures(kit)["resistor"]
+    chosen = sizes(kit)
+    ratio, outputs, current = design["ratio"], sizing.outputs, sizing.current
+    typical = design["temps"][1]
+    thermal = thermal_voltage(typical)
+    ptat = sizing.ptat_share * design["vref"]
+    terms = {}
+
+    # pair units: a gate offset moves V_R by n_eff / n_n of itself
+    unit = matching(constants["nmos"], *chosen["unit"], "unit")
+    gain = ptat / (sizing.r1 * current) * sizing.n / figures.gate_slope("nmos", chosen["unit"], typical, current)
+    terms["MNA"] = gain * unit
+    terms["MNB"] = gain * unit / math.sqrt(ratio)
+
+    # mirror, as relative current errors. x takes the body at the source, but it sits at vin, where the source
+    # resistor works through gms, about 1.3 gm on SKY130 and 1.5 gm on SG13G2, so this leans to the PMOS
+    slope = figures.gate_slope("pmos", chosen["mirror"], typical, current)
+    x = design["degeneration_drop"] / (slope * thermal)
+    threshold = matching(constants["pmos"], *chosen["mirror"], "mirror") / (slope * thermal * (1 + x))
+    source = matching(constants["resistor"], resistor.width, sizing.lengths["rs"], "rs") * x / (1 + x)
+
+    # MPB and MPA move V_R; MPO and RSO are the k outputs together, each PTAT / k
+    routes = {"A": ptat / math.log(ratio), "B": ptat * (1 + 1 / math.log(ratio)),
+              "O": ptat / outputs * math.sqrt(outputs)}
+    for side, route in routes.items():
+        terms[f"MP{side}"] = route * threshold
+        terms[f"RS{side}"] = route * source
+
+    # R1 in parallel strips
+    strip = matching(constants["resistor"], resistor.width, sizing.lengths["r1"], "r1")
+    terms["R1"] = ptat * strip / math.sqrt(design["r1_strips"])
+
+    # R4 and R5, by the slope of vref in the log of each
+    veb = _emitter(figures, _hbt(kit, "tt"), typical, design["vref"], sizing.r5)
+
+    def vref_at(scale4, scale5):
+        return reference_voltage(outputs * current, veb, sizing.r4 * scale4, sizing.r5 * scale5)
+
+    step = 1e-4
+    up, down = math.exp(step), math.exp(-step)
+    slopes = {"r4": (vref_at(up, 1) - vref_at(down, 1)) / (2 * step),
+              "r5": (vref_at(1, up) - vref_at(1, down)) / (2 * step)}
+    for key, value in slopes.items():
+        terms[key.upper()] = abs(value) * matching(constants["resistor"], resistor.width, sizing.lengths[key], key)
+
+    groups = {group: math.sqrt(sum(terms[name] ** 2 for name in names)) for group, names in SPREAD_GROUPS.items()}
+    return Spread(kit, terms, groups, math.sqrt(sum(value ** 2 for value in groups.values())))
 
 
 def table(sizing):
@@ -312,6 +441,8 @@ def table(sizing):
                   f"ohms = {resistor.resistance(length):.0f}"]
         if name == "hold":
             lines += [f"segments = {DESIGN['hold_segments']}"]
+        if name == "r1":
+            lines += [f"strips = {sizing.design['r1_strips']}"]
         lines += [""]
     lines += ["[pnp]", f"device = \"{figures['pnp']}\"", ""]
     return "\n".join(lines)
@@ -321,13 +452,17 @@ def _grid(length):
     return round(length * 200) / 200
 
 
-def report(sizing):
+def report(sizing, spread=None):
     lines = [f"{sizing.kit}: n = {sizing.n:.3f}, R1 = {sizing.r1 / 1e6:.3f} Mohm, R4 = {sizing.r4 / 1e6:.2f} Mohm, "
              f"R5 = {sizing.r5 / 1e6:.2f} Mohm, PTAT share {sizing.ptat_share:.3f}, "
              f"hold {sizing.hold / 1e6:.1f} Mohm in {DESIGN['hold_segments']}"]
     for name, corner in sizing.corners.items():
         lines.append(f"  {name:8} vref {corner['vref']:.4f} V  I {corner['current'] * 1e9:.1f} nA  "
                      f"iq {corner['iq'] * 1e6:.3f} uA  V_EB {corner['veb']:.4f} V  V_R {corner['pair'] * 1e3:.2f} mV")
+    if spread:
+        largest = spread.largest()
+        lines.append(f"  mismatch at tt by hand: sigma(vref) {spread.total * 1e3:.2f} mV, largest {largest} "
+                     f"{spread.groups[largest] * 1e3:.2f} mV")
     return "\n".join(lines)
 
 
@@ -336,10 +471,11 @@ def main():
     parser.add_argument("kit")
     parser.add_argument("--table", help="write the device table here")
     arguments = parser.parse_args()
-    sizing = size(arguments.kit)
-    print(report(sizing))
+    figures = read_figures(arguments.kit)
+    sizing = size(arguments.kit, figures)
     if arguments.table:
         pathlib.Path(arguments.table).write_text(table(sizing))
+    print(report(sizing, vref_sigma(arguments.kit, sizing, figures)))
 
 
 if __name__ == "__main__":

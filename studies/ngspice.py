@@ -40,9 +40,11 @@ def section(path, name):
     return lines
 
 
-def parse(text, names):
-    """the value of every name from an ngspice log, or StudyError on any error, gap or doubt"""
-    said = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+def parse(text, names, forgiven=None):
+    """the value of every name from an ngspice log, or StudyError on any error, gap or doubt; forgiven matches the
+    lines of an error that a study knows ngspice to recover from"""
+    said = [line.strip() for line in text.splitlines()
+            if ERROR.search(line) and not (forgiven and forgiven.search(line.strip()))]
     if said:
         raise StudyError(f"ngspice reported: {said[0]}")
     values = {}
@@ -65,8 +67,9 @@ def parse(text, names):
     return values
 
 
-def run(folder, deck, init, names, where):
-    """the named values of one ngspice run of deck in folder, with the sign-off tool's start-up file"""
+def run(folder, deck, init, names, where, read=None):
+    """the named values of one ngspice run of deck in folder, with the sign-off tool's start-up file, read by parse
+    or by the study's own reader"""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
 
@@ -83,7 +86,7 @@ def run(folder, deck, init, names, where):
     (folder / "run.log").write_text(result.stdout)
     where = f"{where} ({folder / 'run.log'})"
     try:
-        values = parse(result.stdout, names)
+        values = (read or parse)(result.stdout, names)
     except StudyError as error:
         raise StudyError(f"{where}: {error}") from None
     if result.returncode:

@@ -282,7 +282,7 @@ def test_crossings_meet_the_reference_rows(kit):
     assert [line for line in crossings.summary(rows, kit) if "missed" in line] == []
 
 
-@pytest.mark.parametrize("vref, missed", [(0.9699, True), (0.9701, False), (1.0301, True), (1.0299, False)])
+@pytest.mark.parametrize("vref, missed", [(0.9799, True), (0.9801, False), (1.0201, True), (1.0199, False)])
 def test_summary_finds_a_vref_just_past_its_limits(vref, missed):
     rows = [dict(row, crossing="made_up") for row in TABLES["sky130"] if row["crossing"] == "tt"]
     for row in rows:

@@ -60,7 +60,8 @@ def test_netlist_is_a_subcircuit_with_the_ports(kit):
 def test_netlist_carries_the_table(kit):
     devices, _ = netlist(kit)
     sizes = table(kit)
-    parts = schematic.PARTS + schematic.repeated_parts(sizes["ratio"], sizes["outputs"], sizes["hold"]["segments"])
+    parts = schematic.PARTS + schematic.repeated_parts(sizes["ratio"], sizes["outputs"], sizes["hold"]["segments"],
+                                                       sizes["r1"]["strips"])
     assert sorted(devices) == sorted(name for name, *_ in parts)
     for name, kind, key, pins in parts:
         nets, model, parameters = devices[name]
@@ -90,3 +91,29 @@ def test_number_reads_both_unit_styles():
     assert number("10u") == pytest.approx(10.0)
     assert number("2536.655e-6") == pytest.approx(2536.655)
     assert number("4") == pytest.approx(4.0)
+
+
+# device and resistor areas
+
+def test_area_counts_every_instance():
+    sizes = table("sky130")
+    found = schematic.area(sizes)
+    assert found["unit"] == pytest.approx((1 + 8 + 1) * sizes["unit"]["w"] * sizes["unit"]["l"])
+    assert found["mirror"] == pytest.approx(5 * sizes["mirror"]["w"] * sizes["mirror"]["l"])
+    assert found["r1"] == pytest.approx(sizes["r1"]["strips"] * 0.35 * sizes["r1"]["l"])
+    assert found["hold"] == pytest.approx(10 * 0.35 * sizes["hold"]["l"])
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_area_refuses_a_device_of_no_size(value):
+    sizes = table("sg13g2")
+    sizes["mirror"]["l"] = value
+    with pytest.raises(ValueError, match="l = "):
+        schematic.area(sizes)
+
+
+def test_area_refuses_a_table_without_a_part():
+    sizes = table("sg13g2")
+    del sizes["rc"]
+    with pytest.raises(KeyError):
+        schematic.area(sizes)

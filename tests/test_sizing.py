@@ -266,6 +266,22 @@ def test_one_hold_segment_is_taken():
     assert reference.size("sky130", ideal_figures(), {"hold_segments": 1}).hold > 0
 
 
+@pytest.mark.parametrize("strips", [0, 2.5])
+def test_r1_strips_must_be_whole_and_one_or_more(strips):
+    with pytest.raises(SizingError, match=f"r1 strips = {strips}"):
+        reference.size("sky130", ideal_figures(), {"r1_strips": strips})
+
+
+def test_each_r1_strip_is_strips_times_r1():
+    kit = "sky130"
+    resistor = reference.kit_figures(kit)["resistor"]
+    one = reference.size(kit, ideal_figures(), {"r1_strips": 1})
+    four = reference.size(kit, ideal_figures(), {"r1_strips": 4})
+    assert four.r1 == pytest.approx(one.r1)
+    assert resistor.resistance(four.lengths["r1"]) == pytest.approx(4 * one.r1, rel=1e-9)
+    assert "strips = 4" in reference.table(four)
+
+
 def lowest_of(corners, tc1):
     from sizing.kits import Resistor
     resistor = Resistor(device="r", width=1.0, sheet=1000.0, width_loss=0.0, length_loss=0.0, narrow=0.0,
@@ -281,3 +297,122 @@ def test_lowest_takes_the_low_corner_in_either_order(corners):
 
 def test_lowest_takes_the_cold_end_for_a_rising_resistor():
     assert lowest_of({"low": 800.0, "high": 1200.0}, 1e-3) == pytest.approx(0.8 * (1 - 1e-3 * 67))
+
+
+# the mismatch spread of vref by hand, on round figures: A_VT = 10 mV um for both MOS, A_R = 0.05 um, resistors
+# 0.25 um wide; V_T = 25.865 mV, ln 8 = 2.0794, PTAT = 0.5 V, V_R = 2 Mohm * 40 nA = 80 mV, n_eff = 1.5, n_n = 2.0,
+# n_p = 1.5, a drop of 0.1 V on each source resistor.
+# pair units 25 / 4, 1 mV: gain 0.5 / 0.08 * 1.5 / 2 = 4.6875, MNA 4.6875 mV, MNB 4.6875 / sqrt 8 mV, 4.9719 mV
+# mirror 16 / 4, 1.25 mV: x = 0.1 / 38.797 mV = 2.5775, eps = 1.25 / (38.797 * 3.5775) = 9.0060e-3; routes MPB
+# 1 + 1 / ln 8 = 1.4809, MPA 0.4809, two outputs 0.5 each, 1.7101 together, so 0.5 * 9.0060e-3 * 1.7101 = 7.7004 mV
+# source resistors 0.25 by 100 um, 1 %: eps = 1 % * 2.5775 / 3.5775 = 7.2047e-3, 6.1603 mV
+# R1 in four strips of 0.25 by 400 um: 0.5 % / 2 of 0.5 V, 1.25 mV
+# R4 = 30 and R5 = 10 Mohm, 0.25 by 400 um, V_EB 0.6 V: vref = 0.75 * 1.4 V, d vref / d ln R4 = vref / 4 = 0.2625 V,
+# d vref / d ln R5 = 0.75 * 0.8 - 0.2625 = 0.3375 V, each times 0.5 %: 2.1378 mV
+
+ROUND_HAND = {"pair units": 4.9719e-3, "PMOS mirror": 7.7004e-3, "source resistors": 6.1603e-3, "R1": 1.25e-3,
+              "R4 and R5": 2.1378e-3}
+
+
+def round_diode(n):
+    thermal = reference.thermal_voltage(27.0)
+    return [(amps, 0.5 + n * thermal * math.log(amps / 40e-9)) for amps in (10e-9, 20e-9, 40e-9, 80e-9, 160e-9)]
+
+
+def round_case(monkeypatch, mismatch=None, unit=(25.0, 4.0), lengths=None):
+    import dataclasses
+    kit = dict(KITS["sky130"], resistor=dataclasses.replace(KITS["sky130"]["resistor"], width=0.25),
+               mismatch={"nmos": 10e-3, "pmos": 10e-3, "resistor": 0.05} if mismatch is None else mismatch)
+    monkeypatch.setitem(KITS, "sky130", kit)
+    monkeypatch.setattr(reference, "sizes", lambda name: {"unit": unit, "mirror": (16.0, 4.0)})
+    figures = Figures("sky130", emitter={("tt", 27.0): [(1e-9, 0.6), (1e-6, 0.6)]},
+                      gate={("nmos", (25.0, 4.0), "tt", 27.0): round_diode(2.0),
+                            ("pmos", (16.0, 4.0), "tt", 27.0): round_diode(1.5)})
+    design = {"ratio": 8, "vref": 1.0, "degeneration_drop": 0.1, "r1_strips": 4, "temps": (-40.0, 27.0, 85.0)}
+    sizing = reference.Sizing("sky130", 1.5, 2e6, 30e6, 10e6, 40e-9, 0.5, {}, lengths or
+                              {"rs": 100.0, "r1": 400.0, "r4": 400.0, "r5": 400.0}, 2, 0.0, design)
+    return sizing, figures
+
+
+def test_spread_against_hand(monkeypatch):
+    spread = reference.vref_sigma("sky130", *round_case(monkeypatch))
+    assert spread.groups == pytest.approx(ROUND_HAND, rel=1e-3)
+    assert spread.total == pytest.approx(math.sqrt(sum(value ** 2 for value in ROUND_HAND.values())), rel=1e-3)
+    assert spread.total == pytest.approx(11.318e-3, rel=1e-3)
+
+
+def test_spread_routes_mpb_above_mpa(monkeypatch):
+    terms = reference.vref_sigma("sky130", *round_case(monkeypatch)).terms
+    assert terms["MPB"] / terms["MPA"] == pytest.approx(1 + math.log(8))
+    assert terms["RSB"] / terms["RSA"] == pytest.approx(1 + math.log(8))
+    assert terms["MNA"] / terms["MNB"] == pytest.approx(math.sqrt(8))
+
+
+def test_spread_in_the_report(monkeypatch):
+    sizing, figures = round_case(monkeypatch)
+    text = reference.report(sizing, reference.vref_sigma("sky130", sizing, figures))
+    assert "sigma(vref) 11.32 mV, largest PMOS mirror 7.70 mV" in text
+
+
+@pytest.mark.parametrize("groups, largest", [({"R1": 1e-3, "R4 and R5": 2e-3}, "R4 and R5"),
+                                             ({"R1": 2e-3, "R4 and R5": 1e-3}, "R1")])
+def test_largest_group_in_either_order(groups, largest):
+    assert reference.Spread("sky130", {}, groups, 0.0).largest() == largest
+
+
+@pytest.mark.parametrize("mismatch, message", [({}, "pmos"), ({"nmos": 1e-2, "resistor": 0.05}, "pmos"),
+                                               ({"nmos": 1e-2, "pmos": 1e-2}, "resistor")])
+def test_spread_refuses_a_missing_mismatch_figure(monkeypatch, mismatch, message):
+    case = round_case(monkeypatch, mismatch)
+    with pytest.raises(SizingError, match=message):
+        reference.vref_sigma("sky130", *case)
+
+
+def test_spread_refuses_a_kit_without_mismatch_figures(monkeypatch):
+    monkeypatch.setitem(KITS, "sky130", {key: value for key, value in KITS["sky130"].items() if key != "mismatch"})
+    with pytest.raises(SizingError, match="sky130' has no mismatch"):
+        reference.vref_sigma("sky130")
+
+
+@pytest.mark.parametrize("unit, message", [((0.0, 4.0), "unit: w = 0.0"), ((25.0, -4.0), "unit: .* l = -4.0")])
+def test_spread_refuses_a_device_without_area(monkeypatch, unit, message):
+    case = round_case(monkeypatch, unit=unit)
+    with pytest.raises(SizingError, match=message):
+        reference.vref_sigma("sky130", *case)
+
+
+@pytest.mark.parametrize("name", ["rs", "r1", "r4", "r5"])
+def test_spread_refuses_a_resistor_without_area(monkeypatch, name):
+    lengths = dict({"rs": 100.0, "r1": 400.0, "r4": 400.0, "r5": 400.0}, **{name: 0.0})
+    case = round_case(monkeypatch, lengths=lengths)
+    with pytest.raises(SizingError, match=f"{name}: .* l = 0.0"):
+        reference.vref_sigma("sky130", *case)
+
+
+def test_spread_refuses_nokit():
+    with pytest.raises(SizingError, match="nokit"):
+        reference.vref_sigma("nokit")
+
+
+def test_gate_figures_of_a_missing_diode_are_refused():
+    with pytest.raises(SizingError, match="pmos 16/4 gate-source"):
+        Figures("sky130").gate_slope("pmos", (16.0, 4.0), 27.0, 40e-9)
+
+
+# the hand spread against the committed cell study: 40 samples at tt and 2.4 V, whose sigma itself is known to
+# about 11 %
+
+def simulated_sigma(kit):
+    import csv
+    path = ROOT / "studies" / "reference" / f"mismatch_cell_{kit}.csv"
+    assert path.exists(), f"{path} is missing: commit the mismatch cell study of {kit}"
+    with open(path) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row["corner"] == "tt" and float(row["vdd"]) == 2.4]
+    assert len(rows) == 1, f"{path} holds {len(rows)} rows at tt and 2.4 V"
+    return float(rows[0]["sigma_v"])
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_spread_against_the_cell_study(kit):
+    assert reference.vref_sigma(kit).total == pytest.approx(simulated_sigma(kit), rel=0.3)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(HERE.parents[1]))
 from sizing.reference import fingers  # noqa: E402
 
 PORTS = ("vin", "vss", "vref", "iref", "nbias", "ncas")
+RESISTORS = ("r1", "rc", "rs", "r4", "r5", "hold")
 
 # the topology, the same on both kits: name, kind, size key in the table, pins
 PARTS = [
@@ -26,7 +27,6 @@ PARTS = [
     ("MNBIAS", "nmos", "unit", {"d": "pc", "g": "nbias", "s": "vss", "b": "vss"}),
     ("MNA", "nmos", "unit", {"d": "nbias", "g": "nbias", "s": "vss", "b": "vss"}),
     ("RC", "resistor", "rc", {"p": "ncas", "m": "nbias", "b": "vss"}),
-    ("R1", "resistor", "r1", {"p": "nr", "m": "vss", "b": "vss"}),
     ("R4", "resistor", "r4", {"p": "vref", "m": "vss", "b": "vss"}),
     ("R5", "resistor", "r5", {"p": "vref", "m": "e", "b": "vss"}),
     ("Q1", "pnp", "pnp", {"c": "vss", "b": "vss", "e": "e"}),
@@ -36,10 +36,10 @@ PARTS = [
 ]
 
 
-def repeated_parts(ratio, outputs, segments):
-    """the Q units of the pair with their cascodes, the output mirrors and the hold resistor's segments, each drawn
-    since nothing here takes m="""
-    parts = []
+def repeated_parts(ratio, outputs, segments, strips):
+    """the Q units of the pair with their cascodes, the output mirrors, R1's parallel strips and the hold resistor's
+    segments, each drawn since nothing here takes m="""
+    parts = [(f"R1_{index + 1}", "resistor", "r1", {"p": "nr", "m": "vss", "b": "vss"}) for index in range(strips)]
     nets = ["su"] + [f"h{index}" for index in range(1, segments)] + ["vss"]
     for index in range(segments):
         parts.append((f"RHOLD{index + 1}", "resistor", "hold", {"p": nets[index], "m": nets[index + 1], "b": "vss"}))
@@ -115,7 +115,7 @@ def schematic(kit, table):
     labels = 0
     for index, port in enumerate(PORTS):
         lines.append(f"C {{devices/iopin.sym}} {-200} {index * 40} 0 0 {{name=p{index} lab={port}}}")
-    parts = PARTS + repeated_parts(table["ratio"], table["outputs"], table["hold"]["segments"])
+    parts = PARTS + repeated_parts(table["ratio"], table["outputs"], table["hold"]["segments"], table["r1"]["strips"])
     for index, (name, kind, key, pins) in enumerate(parts):
         x, y = 200 + (index % 8) * 200, (index // 8) * 200
         entry = table[key]
@@ -130,13 +130,36 @@ def schematic(kit, table):
     return "\n".join(lines) + "\n"
 
 
+def area(table):
+    """the gate area of the transistors and the body area of the resistors, in um2, by part of the table"""
+    found = {}
+    for name, kind, key, _ in PARTS + repeated_parts(table["ratio"], table["outputs"], table["hold"]["segments"],
+                                                     table["r1"]["strips"]):
+        if kind == "pnp":
+            continue
+        w, l = table[key]["w"], table[key]["l"]
+        if not (w > 0 and l > 0):
+            raise ValueError(f"{name}: w = {w} um and l = {l} um must both be above 0")
+        found[key] = found.get(key, 0.0) + w * l
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="write the reference schematic of a kit")
     parser.add_argument("kit", choices=sorted(KITS))
-    parser.add_argument("output")
+    parser.add_argument("output", nargs="?", help="the schematic to write")
+    parser.add_argument("--area", action="store_true", help="print the device and resistor areas")
     arguments = parser.parse_args()
     table = tomllib.loads((HERE / f"{arguments.kit}.toml").read_text())
-    pathlib.Path(arguments.output).write_text(schematic(arguments.kit, table))
+    if arguments.area:
+        parts = area(table)
+        mos = sum(value for key, value in parts.items() if "device" in table[key] and key not in RESISTORS)
+        for key, value in sorted(parts.items(), key=lambda item: -item[1]):
+            print(f"{key:16} {value:10.1f} um2")
+        print(f"{'gates':16} {mos:10.1f} um2")
+        print(f"{'resistor bodies':16} {sum(parts.values()) - mos:10.1f} um2")
+    if arguments.output:
+        pathlib.Path(arguments.output).write_text(schematic(arguments.kit, table))
 
 
 if __name__ == "__main__":

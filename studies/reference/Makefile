@@ -17,3 +17,10 @@ run:
 startup:
 	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice
 	PYTHONPATH=$(abspath ../..) python3 startup.py $(KIT) . --jobs $(JOBS) --build $(OUT)/startup --netlist $(NETLIST)
+
+# the share of each device in the spread of vref, at tt and 2.4 V and at ss_cold and 1.5 V, into mismatch_KIT.csv,
+# and the whole cell over 40 samples beside the prediction, into mismatch_cell_KIT.csv
+.PHONY: mismatch
+mismatch:
+	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice
+	python3 mismatch.py $(KIT) mismatch_$(KIT).csv mismatch_cell_$(KIT).csv --jobs $(JOBS) --build $(OUT)/mismatch --netlist $(NETLIST)

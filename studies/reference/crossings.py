@@ -108,11 +108,12 @@ def runs(kit):
     return [(corner, bench, vdd) for corner in corners(kit) for bench, (_, vdds) in BENCHES.items() for vdd in vdds]
 
 
-def models(kit, corner):
+def models(kit, corner, mismatch=False):
+    """the model lines of a corner, with the kit's mismatch sections where asked"""
     if kit == "sky130":
         if (corner.res == "typ") != (corner.cap == "typ"):
             raise StudyError(f"{corner.name}: sky130 has no file for typical resistors with other capacitors")
-        lines = section(f"{SKY130}/sky130.lib.spice", corner.process)
+        lines = section(f"{SKY130}/sky130.lib.spice", corner.process + "_mm" * mismatch)
         if corner.res != "typ":
             # the kit's process sections carry nominal passives only, so the passive corner is swapped in
             text = "\n".join(lines)
@@ -127,8 +128,9 @@ def models(kit, corner):
 
     kit_table(kit)
     folder = pathlib.Path(os.path.expandvars(f"{SG13G2}/models"))
-    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
-                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}",
+    end = "_mismatch" * mismatch
+    sections = {"MOSlv": f"mos_{corner.process}{end}", "MOShv": f"mos_{corner.process}{end}",
+                "RES": f"res_{corner.res}{end}", "CAP": f"cap_{corner.cap}{end}", "HBT": f"hbt_{corner.hbt}{end}",
                 "DIO": f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}"}
     lines = []
     for name, part in sections.items():

@@ -38,7 +38,7 @@ LVS on both kits is the sign-off command's Magic extraction followed by a netgen
 | benches/primitives | the primitive benches, generated from the test-cell schematics |
 | benches | the benches of the regulator's cells, such as the reference's reference.sp, reference_startup.sp, reference_ramp.sp, reference_brownout.sp and reference_leak.sp |
 | signoff/ | configurations, the locked limits copies, pending |
-| studies/ | the project's own studies outside sign-off, such as the clamp stack study, the range of the MOS models, the device figures at the corners, and the reference at the crossings and through its start-up |
+| studies/ | the project's own studies outside sign-off, such as the clamp stack study, the range of the MOS models, the device figures at the corners, and the reference at the crossings, through its start-up and in the shares of its mismatch |
 | tests/ | unit tests, and in tests/cases the test-cell schematics and other inputs the project writes |
 | doc/ | the reference manual and the design review table |
 
