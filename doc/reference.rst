@@ -845,7 +845,42 @@ Changes and attempts
 
 The spread was lowered where the table points, by lowering a device's sensitivity or its own sigma, and each change was kept only if the start-up rows still held at ss_cold. R1 is drawn on both kits as four parallel strips, each four times R1, which costs area only and takes R1 from about 2.8 mV to 0.7 mV on SKY130. On SG13G2 the pair units grew to four times their area (40/8 against 20/4) and the mirror to twice (14/4.2 against 10/3). SG13G2 then starts within 38 us at ss_cold, peaks at 1.041 V at ff_hot and draws 0.389 uA at ff_hot, so every other row still holds.
 
-SKY130 could not keep its start-up with any of these. Its mirror gate pg must fall by about 1.2 V at every start, pulled by the Q branch, whose current R1 limits, so every square micron of mirror gate adds to the start. More degeneration takes headroom at 1.5 V, squeezes the NMOS cascode into its linear region and leaves a slow tail. The table gives the single levers and the three recorded attempts at a start-up that carries larger devices. The sigma is that of the cell over 40 samples at tt and 2.4 V by the study's check, and the start-up is ref_startup at ss_cold. All came from design runs on netlist copies of the schematic outside the tree, on 2026-12-23, except the first attempt, which was sized, netlisted and run with ``signoff sim`` in the tree before it was set back. Those copies are not kept.
+A larger pair voltage was weighed first, because it lowers the gain of every NMOS offset. With Q units against one, the unit's share goes as 1 / ln Q and the Q units' as 1 / (ln Q sqrt(Q)), so at a fixed gate area of (1 + Q) units the pair's share goes as sqrt(1 + Q) / ln Q, which is flat between Q = 8 and 12 and rises on either side. A larger ratio therefore buys nothing that the same area spent on the present eight units does not, and it would move the sizing away from the characterised pair. More degeneration lowers the mirror's share without area, and SG13G2 has the headroom for it (pg at 0.672 V at ss_cold and 1.5 V), but it slowed the start at 3.3 V more than the area did. The table gives the SG13G2 levers, from the same kind of design runs as the SKY130 table below, with the cell over 40 samples at tt and 2.4 V.
+
+.. list-table:: SG13G2 changes
+   :header-rows: 1
+
+   * - change
+     - sigma (mV)
+     - ref_startup at ss_cold, 1.5 and 3.3 V (us)
+   * - as built before
+     - 7.43
+     - 38.4 at most
+   * - mirror devices at four times their area
+     - 6.19
+     - not run
+   * - twice the degeneration (0.2 V)
+     - 6.50
+     - not run
+   * - R1 in four strips
+     - 7.14
+     - not run
+   * - pair units at four times their area
+     - 5.49
+     - 33.6, 30.4
+   * - pair units at four times their area, R1 in strips
+     - 5.25
+     - 35.1, 30.9
+   * - pair units at twice their area, twice the degeneration, R1 in strips
+     - 4.47
+     - 39.0, 49.0
+   * - pair units at four times their area, mirror at twice, R1 in strips (built)
+     - 4.41
+     - 38.2, 37.0
+
+The last row was then sized, netlisted and run in the tree, where its resistors came out of the sizing again and the fixed seeds fell on other devices, and it gives 4.62 mV and 38.0 us (section Results at the corners).
+
+SKY130 could not keep its start-up with any of these. Its mirror gate pg must fall by about 1.2 V at every start, pulled by the Q branch, whose current R1 limits, so every square micron of mirror gate adds to the start. More degeneration takes headroom at 1.5 V, squeezes the NMOS cascode into its linear region and leaves a slow tail. The table below gives the single levers and the three recorded attempts at a start-up that carries larger devices. The sigma is that of the cell over 40 samples at tt and 2.4 V by the study's check, and the start-up is ref_startup at ss_cold. All came from design runs on netlist copies of the schematic outside the tree, on 2026-12-23, except the first attempt, which was sized, netlisted and run with ``signoff sim`` in the tree before it was set back. Those copies are not kept.
 
 .. list-table:: SKY130 changes against the start-up at ss_cold
    :header-rows: 1

@@ -100,7 +100,7 @@ def test_nodeset_names_inner_nodes_and_ports():
 # reading ngspice logs
 
 def test_values_are_read_after_recovered_warnings():
-    text = (CASES / "sensitivity.log").read_text()
+    text = (CASES / "sensitivity_run.txt").read_text()
     assert "Warning: singular matrix:  check node xdut.h5\n" in text and "Note: Source stepping completed\n" in text
     values = mismatch.read_values(text, NAMES)
     assert values == {"base_vref": 0.9919003, "base_iref": -2.015129e-08, "node_0": 2.114375, "node_1": 0.4651233,
@@ -108,12 +108,12 @@ def test_values_are_read_after_recovered_warnings():
 
 
 def test_printed_values_are_read_past_the_measures():
-    values = mismatch.read_values((CASES / "state.log").read_text(), ["node_0", "node_1", "node_2"])
+    values = mismatch.read_values((CASES / "state_run.txt").read_text(), ["node_0", "node_1", "node_2"])
     assert values == {"node_0": 2.114375, "node_1": 0.4651233, "node_2": 0.9919003}
 
 
 def test_a_measure_alone_is_no_figure():
-    text = "\n".join(line for line in (CASES / "state.log").read_text().splitlines() if " = " not in line)
+    text = "\n".join(line for line in (CASES / "state_run.txt").read_text().splitlines() if " = " not in line)
     with pytest.raises(mismatch.StudyError, match="no value for node_0"):
         mismatch.read_values(text, ["node_0"])
 
@@ -129,7 +129,7 @@ def test_a_measure_alone_is_no_figure():
     ("base_iref = -2.0151290000e-08", "base_iref = -inf", "base_iref = -inf is not finite"),
 ])
 def test_garbled_log_is_refused(old, new, message):
-    text = (CASES / "sensitivity.log").read_text()
+    text = (CASES / "sensitivity_run.txt").read_text()
     assert old in text
     with pytest.raises(StudyError, match=message):
         mismatch.read_values(text.replace(old, new), NAMES)
