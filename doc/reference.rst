@@ -838,7 +838,7 @@ The hand sizing (vref_sigma in sizing/reference.py) predicts sigma(vref) from th
      - 4.09
      - 4.62 (study), 4.62 (signoff)
 
-tests/test_sizing.py holds the hand figure to the 40-sample run at tt in studies/reference/mismatch_cell_KIT.csv within 30 %, and the hand formula to a calculation with round numbers. The hand model gives the mirror devices too much and their source resistors too little. Their bodies sit at vin, not at their sources, so a source resistor acts through the source transconductance, which a run at tt put at 1.33 times the gate's on a SKY130 32/6 device and 1.48 times on the SG13G2 mirror device, and not through the gate's alone. With that factor the SG13G2 mirror term falls to about 2.3 mV and the source-resistor term rises to about 1.5 mV, near the study.
+tests/test_sizing.py holds the hand figure to the 40-sample run at tt in studies/reference/mismatch_cell_KIT.csv within 30 %, and the hand formula to a calculation with round numbers. The hand model gives the mirror devices too much and their source resistors too little. Their bodies sit at vin, not at their sources, so a source resistor acts through the source transconductance, which an operating-point run at tt outside the tree put at 1.33 times the gate's on a SKY130 32/6 device and 1.48 times on the SG13G2 mirror device, and not through the gate's alone. With that factor the SG13G2 mirror term falls to about 2.3 mV and the source-resistor term rises to about 1.5 mV, near the study.
 
 Changes and attempts
 ~~~~~~~~~~~~~~~~~~~~
