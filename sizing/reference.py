@@ -51,11 +51,6 @@ def sizes(kit):
     return dict(SIZES, **KIT_SIZES.get(kit, {}))
 
 
-def design_of(kit, changes=None):
-    kit_figures(kit)
-    return dict(DESIGN, **(changes or {}))
-
-
 def fingers(kit, width):
     """gate fingers of a device of this total width, each within the model's stated width"""
     widest = kit_figures(kit)["finger"]
@@ -239,7 +234,7 @@ def _emitter(figures, corner, temp, vref, r5):
 
 
 def size(kit, figures=None, design=None):
-    design = design_of(kit, design)
+    design = dict(DESIGN, **(design or {}))
     figures = figures or read_figures(kit)
     resistor = kit_figures(kit)["resistor"]
     ratio, current, target, outputs = design["ratio"], design["current"], design["vref"], design["outputs"]
@@ -359,7 +354,7 @@ def vref_sigma(kit, sizing=None, figures=None):
     constants = mismatch_figures(kit)
     figures = figures or read_figures(kit)
     sizing = sizing or size(kit, figures)
-    design = sizing.design or design_of(kit)
+    design = sizing.design or DESIGN
     resistor = kit_figures(kit)["resistor"]
     chosen = sizes(kit)
     ratio, outputs, current = design["ratio"], sizing.outputs, sizing.current

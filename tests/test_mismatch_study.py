@@ -202,3 +202,11 @@ def test_unknown_kit_exits_with_a_message(tmp_path):
     with pytest.raises(SystemExit, match="^mismatch: kit = 'nokit' has no crossing table"):
         mismatch.main(["nokit", str(tmp_path / "table.csv"), str(tmp_path / "cell.csv")])
     assert not (tmp_path / "table.csv").exists()
+
+
+@pytest.mark.parametrize("samples, check", [(1, 40), (200, 1)])
+def test_a_spread_of_one_sample_is_refused(tmp_path, samples, check):
+    with pytest.raises(SystemExit, match="must both be 2 or more"):
+        mismatch.main(["sky130", str(tmp_path / "table.csv"), str(tmp_path / "cell.csv"), "--samples", str(samples),
+                       "--check", str(check)])
+    assert not (tmp_path / "table.csv").exists()

@@ -153,7 +153,7 @@ def main():
     table = tomllib.loads((HERE / f"{arguments.kit}.toml").read_text())
     if arguments.area:
         parts = area(table)
-        mos = sum(value for key, value in parts.items() if "device" in table[key] and key not in RESISTORS)
+        mos = sum(value for key, value in parts.items() if key not in RESISTORS)
         for key, value in sorted(parts.items(), key=lambda item: -item[1]):
             print(f"{key:16} {value:10.1f} um2")
         print(f"{'gates':16} {mos:10.1f} um2")

@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from sizing.reference import design_of, fingers, sizes  # noqa: E402
+from sizing.reference import DESIGN, fingers, sizes  # noqa: E402
 from studies.ngspice import StudyError, parse, read_table, run, section, write_table  # noqa: E402,F401
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
@@ -132,7 +132,7 @@ def benches(kit, with_mos):
         for step, current in enumerate(PAIR_CURRENTS):
             name = f"pair_{step}"
             lines = [f"i{name} 0 g{name} {current}", mos(f"{name}_unit", model, w, l, f"g{name}", f"g{name}", "0", "0"),
-                     f"e{name} c{name} 0 g{name} 0 1", f"v{name}_drop c{name}x c{name} {design_of(kit)['cascode_drop']}",
+                     f"e{name} c{name} 0 g{name} 0 1", f"v{name}_drop c{name}x c{name} {DESIGN['cascode_drop']}",
                      f"e{name}_top d{name} 0 c{name}x 0 1", f"v{name}_top t{name} d{name} 0.3",
                      f"i{name}_sink r{name} 0 {current}"]
             for part in range(PAIR_RATIO):

@@ -18,8 +18,8 @@ startup:
 	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice
 	PYTHONPATH=$(abspath ../..) python3 startup.py $(KIT) . --jobs $(JOBS) --build $(OUT)/startup --netlist $(NETLIST)
 
-# the share of each device in the spread of vref, at tt and 2.4 V and at ss_cold and 1.5 V, into mismatch_KIT.csv,
-# and the whole cell over 40 samples beside the prediction, into mismatch_cell_KIT.csv
+# the share of each device in the spread of vref, at tt and 2.4 V, ss_cold and 1.5 V and ff_hot and 3.3 V, into
+# mismatch_KIT.csv, and the whole cell over 40 samples beside the prediction, into mismatch_cell_KIT.csv
 .PHONY: mismatch
 mismatch:
 	$(MAKE) -C ../.. build/reference/$(KIT)/reference.spice

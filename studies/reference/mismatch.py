@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "studies" / "reference"))
 from crossings import kit_table, locked, models, netlist_of  # noqa: E402
 from studies.ngspice import StudyError, parse, run, write_table  # noqa: E402
 
-PORTS = ("vin", "vss", "vref", "iref", "nbias", "ncas")
 TOP = {"vin": "vin", "vss": "0", "vref": "vref", "iref": "iref", "nbias": "nbias", "ncas": "ncas"}
 STEP = 1e-3
 OFF = 1e-15
@@ -226,6 +225,8 @@ def combine(found, sensitivities, sigmas):
 
 
 def study(kit, corner_name, vdd, jobs, build, netlist, samples=SAMPLES, check=CHECK_SAMPLES):
+    if samples < 2 or check < 2:
+        raise StudyError(f"samples = {samples} and check = {check} must both be 2 or more, since a spread needs two")
     corners = {corner.name: corner for corner in locked(kit)}
     if corner_name not in corners:
         raise StudyError(f"{kit} has no locked corner {corner_name} (known: {', '.join(corners)})")
