@@ -76,6 +76,8 @@ KITS = {
             tc1=0.0, tc2=0.0, tnom=25.0, corners={"high": 2300.0, "low": 1700.0},
             card_tc1=-2.47e-3, card_tc2=2.7e-6),
         "units": "",
+        # cap_mim_m3_1 in models_capacitors.spice: sw_cap_mim_ca in F/um2 times (w + dw)(l + dw), dw in um, by cap corner
+        "mim_figures": {"nom": (2.0e-15, 0.15), "low": (1.78e-15, 0.055), "high": (2.23e-15, 0.245)},
         # matching constants of the SKY130 model library: the threshold's delvto and the resistor body's rbody take
         # A / sqrt(l w mult), l and w in um; nmos and pmos in V um, resistor relative in um
         "mismatch": {"nmos": 8.2e-3, "pmos": 12.0e-3, "resistor": 4.64e-2},

@@ -1,0 +1,190 @@
+"""Holds the regulator's hand sizing against the figures of a sign-off run on the schematic, at the points named in
+the regulator manual (Regulator, section Second sources), and stands in for the stretch row vdd1_3sigma."""
+import argparse
+import csv
+import math
+import pathlib
+import re
+import statistics
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sizing import reference, regulator  # noqa: E402
+from sizing.kits import SizingError  # noqa: E402
+
+LOAD = 5e-6
+# (name, what, tolerance, kind): kind "db" is a difference in dB, "ratio" a relative difference
+CHECKS = (
+    ("psrr_100k", "PSRR at 100 kHz, tt, 2.4 V, 5 uA", 3.0, "db"),
+    ("psrr_1m", "PSRR at 1 MHz, tt, 2.4 V, 5 uA", 3.0, "db"),
+    ("unity_gain", "unity-gain frequency, tt, 2.4 V, 5 uA", 0.20, "ratio"),
+    ("divider_ratio", "vdd2 over vdd1, tt, 2.4 V, no load", 0.01, "ratio"),
+    ("iq", "quiescent current, ff_hot, 3.3 V, no load", 0.10, "ratio"),
+)
+SIGMA_LIMIT = 0.03
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def read_values(path):
+    """row and point to value, from the command's values.csv"""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CheckError(f"{path} is missing: run signoff run on the configuration first")
+    found = {}
+    with open(path) as handle:
+        rows = csv.DictReader(handle)
+        if rows.fieldnames is None or not {"row", "where", "value"} <= set(rows.fieldnames):
+            raise CheckError(f"{path} has no row, where and value columns")
+        for number, row in enumerate(rows, start=2):
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise CheckError(f"{path}:{number}: value {row['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise CheckError(f"{path}:{number}: value {row['value']!r} is not finite")
+            found[(row["row"], row["where"])] = value
+    return found
+
+
+def value(values, row, where):
+    if (row, where) not in values:
+        raise CheckError(f"the run has no {row} at {where}")
+    return values[(row, where)]
+
+
+def read_printed(path, name):
+    """a value printed as "name = number" by a bench, from its run log"""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    found = [match[2] for match in (PRINTED.match(line.strip()) for line in path.read_text().splitlines())
+             if match and match[1] == name]
+    if len(found) != 1:
+        raise CheckError(f"{path}: {name} is printed {len(found)} times, not once")
+    try:
+        number = float(found[0])
+    except ValueError:
+        raise CheckError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise CheckError(f"{path}: {name} = {found[0]} is not a positive number")
+    return number
+
+
+def hand_figures(kit):
+    figures = reference.read_figures(kit)
+    ref = reference.size(kit, figures)
+    rejection = regulator.read_rejection(kit)
+    model = regulator.loop(kit, "tt", 2.4, LOAD, figures=figures, ref=ref)
+    psrr = {frequency: regulator.supply_rejection(model, frequency,
+                                                  regulator.rejection_at(rejection, "tt", 2.4, frequency))
+            for frequency in regulator.FREQUENCIES}
+    return {
+        "psrr_100k": psrr[1e5],
+        "psrr_1m": psrr[1e6],
+        "unity_gain": regulator.crossing(model["gain"])[0],
+        "divider_ratio": regulator.divider(regulator.DESIGN["vdd1"], regulator.DESIGN["vdd2"],
+                                           regulator.DESIGN["divider"])[0],
+        "iq": sum(regulator.budget(kit, "ff_hot", 3.3, 0.0, ref=ref).values()) * 1e6,
+    }
+
+
+def bench_figures(values, loop_log):
+    return {
+        "psrr_100k": value(values, "psrr_100k", "tt iload=5e-06 vdd=2.4"),
+        "psrr_1m": value(values, "psrr_1m", "tt iload=5e-06 vdd=2.4"),
+        "unity_gain": read_printed(loop_log, "ugf_khz") * 1e3,
+        "divider_ratio": value(values, "vdd2", "tt iload=0 vdd=2.4") / value(values, "vdd1", "tt iload=0 vdd=2.4"),
+        "iq": value(values, "iq", "ff_hot iload=0 vdd=3.3"),
+    }
+
+
+def compare(hand, bench):
+    """(name, what, hand, bench, difference, tolerance, met) of every check"""
+    found = []
+    for name, what, tolerance, kind in CHECKS:
+        if name not in hand or name not in bench:
+            raise CheckError(f"no {name} to compare")
+        if kind == "db":
+            difference = hand[name] - bench[name]
+        else:
+            if not bench[name] > 0:
+                raise CheckError(f"{name} from the bench is {bench[name]}, not above 0")
+            difference = hand[name] / bench[name] - 1
+        found.append((name, what, hand[name], bench[name], difference, tolerance, abs(difference) <= tolerance))
+    return found
+
+
+def three_sigma(values, row="vdd1_mismatch"):
+    """three standard deviations of a row's samples at each point, from the same run"""
+    points = {}
+    for (name, where), number in values.items():
+        if name == row and " sample " in where:
+            points.setdefault(where.split(" sample ")[0], []).append(number)
+    if not points:
+        raise CheckError(f"the run has no samples of {row}")
+    found = {}
+    for where, samples in points.items():
+        if len(samples) < 2:
+            raise CheckError(f"{row} at {where} has {len(samples)} sample, too few for a spread")
+        found[where] = 3 * statistics.stdev(samples)
+    return found
+
+
+def read_pending(path, config):
+    """the project's own second-source keys that stand in the pending list"""
+    prefix = f"{config}:second_source:"
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    return {line.split()[0][len(prefix):] for line in path.read_text().splitlines()
+            if line.startswith(prefix)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hold the regulator's hand sizing against a sign-off run")
+    parser.add_argument("kit")
+    parser.add_argument("--run", help="the sign-off run's folder (build/signoff/ldo_KIT)")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    arguments = parser.parse_args(argv)
+    config = f"ldo_{arguments.kit}"
+    folder = pathlib.Path(arguments.run or ROOT / "build" / "signoff" / config)
+    try:
+        values = read_values(folder / "spec" / "values.csv")
+        bench = bench_figures(values, folder / "spec" / "loop" / "tt_iload_5e-06_vdd_2.4" / "run.log")
+        hand = hand_figures(arguments.kit)
+        listed = read_pending(arguments.pending, config)
+        spreads = three_sigma(values)
+    except (CheckError, SizingError) as error:
+        print(f"second source: {error}", file=sys.stderr)
+        return 1
+
+    failed = False
+    print(f"{'check':14} {'hand':>10} {'bench':>10} {'difference':>11} {'tolerance':>10}  verdict")
+    for name, what, hand_value, bench_value, difference, tolerance, met in compare(hand, bench):
+        if met and name in listed:
+            verdict = "met, yet listed in pending: remove its row"
+            failed = True
+        elif met:
+            verdict = "met"
+        elif name in listed:
+            verdict = "missed, listed in pending"
+        else:
+            verdict = "MISSED"
+            failed = True
+        print(f"{name:14} {hand_value:10.4g} {bench_value:10.4g} {difference:11.3g} {tolerance:10.3g}  {verdict} "
+              f"({what})")
+    worst = max(spreads, key=spreads.get)
+    met = spreads[worst] <= SIGMA_LIMIT
+    print(f"vdd1 3 sigma over the samples of vdd1_mismatch: {spreads[worst] * 1e3:.2f} mV at worst ({worst}), "
+          f"limit {SIGMA_LIMIT * 1e3:g} mV: {'met' if met else 'MISSED'}")
+    failed = failed or not met
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

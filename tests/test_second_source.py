@@ -1,0 +1,105 @@
+import pathlib
+
+import pytest
+
+from sizing import second_source
+from sizing.second_source import CheckError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "regulator"
+HAND = {"psrr_100k": 40.0, "psrr_1m": 38.0, "unity_gain": 70e3, "divider_ratio": 0.5, "iq": 0.52}
+
+
+def verdicts(bench):
+    return {name: met for name, _, _, _, _, _, met in second_source.compare(HAND, bench)}
+
+
+@pytest.mark.parametrize("psrr, met", [(42.99, True), (43.01, False), (37.01, True), (36.99, False)])
+def test_psrr_just_inside_and_past_three_db(psrr, met):
+    assert verdicts(dict(HAND, psrr_100k=psrr))["psrr_100k"] is met
+
+
+@pytest.mark.parametrize("bench, met", [(70e3 / 1.1999, True), (70e3 / 1.2001, False), (70e3 / 0.8001, True),
+                                        (70e3 / 0.7999, False)])
+def test_unity_gain_just_inside_and_past_twenty_percent(bench, met):
+    assert verdicts(dict(HAND, unity_gain=bench))["unity_gain"] is met
+
+
+def test_divider_ratio_and_iq_past_their_tolerance():
+    found = verdicts(dict(HAND, divider_ratio=0.5 / 1.011, iq=0.52 / 0.89))
+    assert not found["divider_ratio"] and not found["iq"]
+    assert all(verdicts(dict(HAND, divider_ratio=0.5 / 1.009, iq=0.52 / 0.91)).values())
+
+
+def test_a_bench_figure_of_zero_is_refused():
+    with pytest.raises(CheckError, match="iq from the bench is 0"):
+        second_source.compare(HAND, dict(HAND, iq=0.0))
+
+
+def test_a_missing_figure_is_refused():
+    with pytest.raises(CheckError, match="no psrr_1m"):
+        second_source.compare(HAND, {key: value for key, value in HAND.items() if key != "psrr_1m"})
+
+
+def samples(where, numbers):
+    return {("vdd1_mismatch", f"{where} sample {index + 1}"): number for index, number in enumerate(numbers)}
+
+
+@pytest.mark.parametrize("first, second", [((1.0, 1.02), (1.0, 1.002)), ((1.0, 1.002), (1.0, 1.02))])
+def test_three_sigma_keeps_every_point_in_either_order(first, second):
+    values = {**samples("tt vdd=1.5", first), **samples("tt vdd=3.3", second)}
+    found = second_source.three_sigma(values)
+    wide = "tt vdd=1.5" if first[1] > second[1] else "tt vdd=3.3"
+    assert max(found, key=found.get) == wide
+    assert found[wide] == pytest.approx(3 * 0.02 / 2 ** 0.5)
+
+
+def test_three_sigma_refuses_a_run_without_samples():
+    with pytest.raises(CheckError, match="no samples of vdd1_mismatch"):
+        second_source.three_sigma({("vdd1", "tt"): 1.0})
+    with pytest.raises(CheckError, match="too few"):
+        second_source.three_sigma(samples("tt", (1.0,)))
+
+
+def test_values_are_read():
+    values = second_source.read_values(CASES / "run" / "spec" / "values.csv")
+    assert values[("iq", "ff_hot iload=0 vdd=3.3")] == pytest.approx(0.5365)
+
+
+@pytest.mark.parametrize("case, message", [("values_garbled.csv", "is not a number"),
+                                           ("values_no_columns.csv", "no row, where and value columns"),
+                                           ("values_absent.csv", "is missing")])
+def test_garbled_or_missing_values_are_refused(case, message):
+    with pytest.raises(CheckError, match=message):
+        second_source.read_values(CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [("", "printed 0 times"), ("ugf_khz = 73\nugf_khz = 73\n", "2 times"),
+                                           ("ugf_khz = 7x3\n", "not a number"), ("ugf_khz = -1\n", "not a positive")])
+def test_garbled_loop_log_is_refused(tmp_path, text, message):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(CheckError, match=message):
+        second_source.read_printed(tmp_path / "run.log", "ugf_khz")
+
+
+def pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"ldo_sky130:second_source:{row}  listed\n" for row in rows))
+    return str(path)
+
+
+def test_run_with_its_miss_listed_passes(tmp_path):
+    assert second_source.main(["sky130", "--run", str(CASES / "run"), "--pending", pending(tmp_path, ["psrr_100k"])]) == 0
+
+
+def test_run_with_its_miss_unlisted_fails(tmp_path):
+    assert second_source.main(["sky130", "--run", str(CASES / "run"), "--pending", pending(tmp_path, [])]) == 1
+
+
+def test_a_met_check_left_in_pending_fails(tmp_path):
+    listed = pending(tmp_path, ["psrr_100k", "iq"])
+    assert second_source.main(["sky130", "--run", str(CASES / "run"), "--pending", listed]) == 1
+
+
+def test_a_run_without_values_fails(tmp_path):
+    assert second_source.main(["sky130", "--run", str(tmp_path), "--pending", pending(tmp_path, [])]) == 1
