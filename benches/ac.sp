@@ -8,7 +8,8 @@ iload vdd1 0 {iload}
 * with vdd1 above vin, and the reference's start-up has no dc path
 optran 0 0 0 10u 6m 0
 op
-meas op vdd1_op find v(vdd1)
+let vdd1_op = v(vdd1)
+print vdd1_op
 ac dec 20 1k 10meg
 meas ac gain_100k find vdb(vdd1) at=100k
 meas ac gain_1m find vdb(vdd1) at=1meg

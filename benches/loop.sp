@@ -9,7 +9,8 @@ vinj sense vdd1 dc 0 ac 1
 * the operating point by a 6 ms transient from power-up, as in the ac bench
 optran 0 0 0 10u 6m 0
 op
-meas op vdd1_op find v(vdd1)
+let vdd1_op = v(vdd1)
+print vdd1_op
 ac dec 50 10 100meg
 let loop = -v(vdd1) / v(sense)
 let loop_db = db(loop)

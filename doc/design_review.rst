@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), and the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp), the findings of the review of the plan's architecture change for the second review's cases (A1 to A4), and the findings of the review of the regulator's two-stage amplifier (C1 to C4). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -24,17 +24,17 @@ Findings of the design review
      - At 1.5 V input and ss_cold there is no headroom for a PMOS cascode stacked on a PMOS diode, and the NMOS input pair accepts only a narrow common-mode range near 1.0 V on SKY130.
      - high
      - The reference has no stacked PMOS cascode, though a wide-swing cascode is allowed. Every branch is in the headroom budget. The amplifier compares vdd1 itself, brought in on the sense port, with a reference of about 1.0 V.
-     - For the reference, the rows ref_line and ref_current_line (1.5 V against 2.4 V input, at every corner, not only ss_cold) in the same runs. On 2026-12-23 the worst shifts were 0.081 % and 0.180 % on SKY130 at ss_cold with low resistors, and under 0.01 % on SG13G2. The amplifier is not built yet, and the vdd1 row will cover 1.5 V input once it is.
+     - For the reference, the rows ref_line and ref_current_line (1.5 V against 2.4 V input, at every corner, not only ss_cold) in the same runs. On 2026-12-23 the worst shifts were 0.081 % and 0.180 % on SKY130 at ss_cold with low resistors, and under 0.01 % on SG13G2. For the regulator, the vdd1 row at 1.5 V input at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: the lowest vdd1 was 0.9865 V, at ss_cold, 1.5 V and 5 uA.
    * - R3
      - The extracted regulator has only vin, vdd1, vdd2 and vss as ports, so the loop bench has nowhere to open the loop.
      - medium
      - The regulator has a sense port. It is joined to vdd1 in the tile and in every bench except the loop bench.
-     - Not covered yet, because the regulator is not built. The loop bench on the extracted netlist at 0 and 5 uA load, with the unity-gain frequency held against the sizing code, will cover it.
+     - On the schematic, benches/loop.sp opens the loop at the sense port at every corner, input and load in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic, and sizing/second_source.py holds its unity-gain frequency at tt, 2.4 V and 5 uA (73.0 kHz) to the sizing code (70.4 kHz). The extracted netlist is not covered yet, because the layout is not drawn.
    * - R4
      - Halving the reference resistor might leave iq under 2 uA, and the plan would then have moved the fault to another row.
      - medium
      - The fault keeps spec:iq and is planted in the generated sizing table. A miss stands in signoff/pending. The plan's estimate puts about 0.6 uA in reference-derived branches, which gives about 2.3 uA under the fault at ff_hot.
-     - Not covered yet, because the reference and the fault entries are not built. The fault's run, with iq at ff_hot held against the hand figure, will cover it.
+     - Not covered yet, because the fault entry is not planted. The sizing code now budgets every branch at each corner, and its 0.520 uA at ff_hot, 3.3 V and no load agrees with the dc bench's 0.5365 uA within 3.1 % (sizing/second_source.py after the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic). The fault's run, with iq at ff_hot held against the hand figure, will cover the case.
    * - R5
      - A via stack is a single net, so the extracted netlist shows no resistance for it, and its test cell has no second port to measure between.
      - medium
@@ -88,8 +88,8 @@ The second review of the plan found these cases by reading the plan and the spec
    * - S1
      - The loop has no compensation and no phase-margin limit. With the pass-gate pole and the output pole both below crossover, the loop can ring while every row passes, because the dc and ac analyses solve an unstable circuit, PSRR is read on either side of the peak, and no transient runs at zero load.
      - high
-     - A compensation element is planned, for example a resistor in series with the vdd1 decoupling. The loop bench fails below 45 degrees of phase margin.
-     - Not covered yet, because the regulator is not built. The loop bench at every corner, at 1.5, 2.4 and 3.3 V input and at 0 and 5 uA load, will cover it. The case stands in signoff/pending as loop_phase_margin.
+     - The whole MIM bank sits on vdd1 (see A2). The amplifier drives the pass gate through a current-mode driver whose pole follows the load, and a lag network of 4 Mohm and about 36 pF from the amplifier output to vin places a zero near 1 kHz. The loop bench fails below 45 degrees of phase margin.
+     - The row loop_phase_margin at every corner, at 1.5, 2.4 and 3.3 V input and at 0 and 5 uA load, in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: 51.4 to 70.1 degrees, the least at ff_hot, 3.3 V and no load. It stays in signoff/pending until the layout exists.
    * - S2
      - On a fast step of vin to 3.3 V with no load, the amplifier has no tail current until the reference is up, so the pass gate lags vin and the pass device can charge vdd1 above the rating of the thin-oxide ROM devices. The divider discharges vdd1 slowly, and the startup row steps only to 1.8 V with 5 uA load and reports time, not peak.
      - high
@@ -105,6 +105,76 @@ The second review of the plan found these cases by reading the plan and the spec
      - medium
      - The wordline drivers are gated by pre_n inside the ROM. The read cycle is stated with its phase order, shortest precharge, and shortest and longest evaluation.
      - Not covered yet, because the ROM is not built. The rom bench, run on the stated read cycle with wl held high through precharge, will cover it. The case stands in signoff/pending as rom_read_cycle.
+
+Cases of the review of the architecture change
+----------------------------------------------
+
+The second review's cases changed the plan, and one reviewer worked the changed plan through by hand and with short ngspice runs (a real pass device, a behavioural amplifier, passives scaled to the corners). A1 and A3 concern the clamp, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - A1
+     - No diode stack with a resistor and a shunt holds both clamp rows on SKY130 over corners. Three enhancement diodes with 10 Mohm and a 100/1 shunt leak 0.46 uA at ff_hot and 3.3 V and still need 5.49 V for 100 uA at ss_cold, four never pass 100 uA below 6 V at ss_cold, and native stacks leak even fourteen high. The trip point moves about 1.6 V between the corners.
+     - high
+     - The clamp compares a high-ohmic divider of vin with the voltage reference and turns on an enhancement shunt through a comparator, whose currents count in iq. The devices that the request names are used where they serve, and the regulator page records where they cannot.
+     - Not covered yet, because the clamp is not built. The clamp bench at every corner (vin at 100 uA, current at 3.3 V) will cover it.
+   * - A2
+     - A small MIM on vdd1 with the main bank behind a series resistor gives 56 to 73 degrees of margin, but the PSRR at 1 MHz and 5 uA falls to 22.4 dB at ss_cold and 1.5 V, because above the zero the bank is seen through the resistor. A smaller resistor restores the PSRR and loses the margin at ff_hot with no load.
+     - high
+     - The whole MIM bank sits on vdd1, and the phase lead is taken in the amplifier. The sizing code computes the margin and the PSRR of one sizing together.
+     - The sizing code (``python3 -m sizing.regulator sky130``) gives 54.1 degrees at ff_hot, 3.3 V and no load, and 33.6 and 39.8 dB at 100 kHz and 1 MHz at ss_cold, 1.5 V and 5 uA. In the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic the same sizing gave 51.4 degrees and 29.3 and 34.3 dB at those points. The hand PSRR at 100 kHz misses the bench by more than 3 dB at tt (see the regulator page), and that miss stands in signoff/pending.
+   * - A3
+     - On SG13G2 the clamp window of 3.3 to 3.6 V is plus or minus 150 mV around a 3.45 V trip, and the reference's corners, its mismatch, the comparator's offset and the divider's ratio move the trip by 191 mV in the worst case and 156 mV in a root sum.
+     - high
+     - A higher short-term limit from the kit's process specification is cited if one exists. Otherwise the clamp alone runs at five corners and 40 samples before its layout, and clamp_surge on SG13G2 stays listed with its best figure. No trim in this release.
+     - Not covered yet, because the SG13G2 clamp is not built.
+   * - A4
+     - The quiescent estimate scaled only the reference to ff_hot. With the amplifier tail and the divider scaled too it reached 1.98 uA at ff_hot and 3.3 V with no load, before the hold and the clamp's comparator.
+     - medium
+     - Every branch is budgeted at each corner by the sizing code, with an 8 Mohm divider.
+     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic, without the clamp: 0.7233 uA at most (ff_hot, 1.5 V, 5 uA), and 0.5365 uA at ff_hot, 3.3 V and no load against the sizing's 0.520 uA. The clamp's 0.2 uA share stays free until the clamp is built.
+
+Findings of the review of the two-stage amplifier
+-------------------------------------------------
+
+The regulator as first sized on SKY130 drives the pass gate through a second stage, which the plan's single-stage amplifier does not have: a PMOS from vin driven by the amplifier output, an NMOS mirror of ratio 4 that pulls the pass gate down, and a PMOS diode at the pass gate that the 30 pass devices mirror. A lag network at the amplifier output and a low-pass filter on vref complete the change. One reviewer read the requirements and the change and ran a scratch copy of the netlist with ngspice on 2026-12-23 (start-up, brown-outs, load steps, 40 mismatch samples at five conditions, loads between 0 and 5 uA, input down to 1.2 V). Its decks are not kept in the tree. What held: vdd1, vdd2, iq, PSRR and the margin over the loads in between, the start-up peak with the hold (1.013 to 1.050 V), and the headroom at 1.5 V and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Start-up and brown-out recovery are slow. With vin stepped to 1.8 V in 1 us and 5 uA load, vdd1 reached 50 mV of its final value after 442 us at ff_hot and 1772 us at ss_cold, against the 50 us of the stretch row startup. The lag capacitor holds the amplifier output at vin, and the 26 to 55 nA tail slews it down by about 1 V. After a 10 us brown-out to 0 V, vdd1 took 123 us (tt) and 167 us (ss_cold) to return.
+     - high
+     - Open. A precharge of the amplifier output and the lag capacitor to their working level while the hold is asserted, and a bypass of the vref filter, are to be tried with the start-up bench.
+     - Not covered yet. The start-up and brown-out benches of the regulator's transients will cover it, and the stretch row startup stands in signoff/pending with the review's figures.
+   * - C2
+     - A load step from zero load droops far. On 0 to 4 uA with 1 ns edges at 1.5 V, vdd1 fell 203 mV at ss_cold and 143 mV at ff_cold, against the plan's 100 mV budget, and 0 to 5 uA took vdd1 to 0.694 V at ss_cold. Releasing 5 uA lifted vdd1 to 1.078 to 1.113 V for several hundred microseconds. The loop's unity gain at no load (1.5 to 3.7 kHz) answers in 50 to 100 us, against the 6.7 us that the droop budget assumes. The locked droop row, 1 to 5 uA, held at 47 to 61 mV.
+     - high
+     - Open. A fast path from vdd1 into the gate driver, or an amplifier tail that grows with the load, is to be tried with the step bench. Raising the driver's bias alone made the droop worse (257 mV).
+     - Not covered yet. The step bench, with the step from zero load, will cover it, and the droop row stands in signoff/pending with the review's figures.
+   * - C3
+     - The amplifier offset sits at the edge of its 10 mV share. Over 40 samples vdd1 less vref had a sigma of 2.76 to 2.81 mV and a systematic part of 0.4 to 2.1 mV, so 10.2 mV at ff_hot, 3.3 V and no load.
+     - low
+     - Declined for now. The random part, 8.4 mV at 3 sigma, is within the share, and the systematic part falls in the 5 mV share of line and load regulation. A load mirror of 20/8 dropped the PSRR at 100 kHz to 24.9 dB in a scratch run, and a pair of 20/4 alone lowers the sigma by only about 0.3 mV by hand at a cost of 1.5 dB of PSRR at 1 MHz.
+     - The vdd1_mismatch row over 40 samples at tt in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: 0.9821 to 1.0178 V, which includes the reference's spread.
+   * - C4
+     - The hold path draws more than its share. The 100 Mohm hold resistor takes 41 to 42 nA at ff_cold and ff_hot and 3.3 V, against the plan's 0.02 uA for start-up and hold, and the gate driver takes about 4.3 % of the load, which the plan's table leaves out.
+     - low
+     - The sizing code budgets the hold as the lesser of the reference's unit current and vin over the hold resistor, and the gate driver with the divider's current. The iq row holds.
+     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic (0.7233 uA at most), and the budget against the dc bench at ff_hot, 3.3 V and no load in sizing/second_source.py.
 
 Findings from a fresh clone
 ---------------------------

@@ -55,6 +55,7 @@ LOOP_FIGURES = {
 
 CORNERS = {name: (process, temp) for name, process, temp, _ in reference._corner_list("sky130")}
 FREQUENCIES = (1e5, 1e6)
+LABELS = {1e5: "100 kHz", 1e6: "1 MHz"}
 
 
 def _positive(name, value, unit):
@@ -342,7 +343,7 @@ def report(kit, figures=None, design=None, rejection=None):
              f"corner"]
     for corner in CORNERS:
         branches = budget(kit, corner, design=design, ref=ref)
-        lines.append(f"  {corner:8} iq at no load {sum(branches.values()) * 1e6:.3f} uA: " + ", ".join(
+        lines.append(f"  {corner:8} iq at 3.3 V, no load {sum(branches.values()) * 1e6:.3f} uA: " + ", ".join(
             f"{name} {value * 1e6:.3f}" for name, value in branches.items()))
     points = [("tt", 2.4, design["load"]), ("ff_hot", 3.3, 0.0), ("ss_cold", 1.5, design["load"])]
     for corner, vin, load in points:
@@ -351,7 +352,7 @@ def report(kit, figures=None, design=None, rejection=None):
         lines.append(f"  loop at {corner}, {vin} V, {load * 1e6:g} uA: unity gain {ugf / 1e3:.2f} kHz, phase margin "
                      f"{margin:.1f} deg, PSRR " + " and ".join(
                          f"{supply_rejection(model, frequency, rejection_at(rejection, corner, vin, frequency)):.1f} dB "
-                         f"at {frequency / 1e3:g} kHz" for frequency in FREQUENCIES))
+                         f"at {LABELS[frequency]}" for frequency in FREQUENCIES))
     return "\n".join(lines)
 
 

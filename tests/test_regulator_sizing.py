@@ -157,7 +157,7 @@ def test_unity_gain_against_hand(figures, ref):
     hand = model["gm1"] * model["rc"] * model["gm_pass"] / (2 * math.pi * model["co"])
     ugf, _ = regulator.crossing(model["gain"])
     assert ugf == pytest.approx(hand, rel=0.1)
-    assert hand == pytest.approx(74e3, rel=0.1)
+    assert hand == pytest.approx(72.3e3, rel=0.01)
 
 
 def test_unity_gain_grows_with_the_load(figures, ref):
