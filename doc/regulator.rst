@@ -504,7 +504,7 @@ sizing/second_source.py runs after every sign-off run (``make second-source``, p
      - 10 %
      - met
 
-The hand PSRR at 100 kHz is not met. With vref replaced by an ideal source in a copy of the bench, vdd1 still shows -28.2 dB at 100 kHz, so a direct supply path about 11 dB stronger than the three that the model holds sets the figure there, and partly cancels the reference's path. The model has not found that path yet, and the miss stands in signoff/pending.
+The hand PSRR at 100 kHz is not met. A scratch copy of the bench on 2026-12-23, with vref replaced by an ideal source and the loop opened by reading vdd1 (1 + T) from a second ac run with the series injection, put the direct path at 0.035 of the input at 100 kHz. There the amplifier output missed vin by 0.039 and the mirror node by 0.025, where the model has 0.005 and 0.0095, and adding 100 fF from the mirror node, x or the pass gate to vin moved vdd1 by at most 1.5 dB. The model's lag of the mirror node is the part that falls short, and the miss stands in signoff/pending until the model is mended.
 
 The script also stands in for the stretch row vdd1_3sigma. The command takes its 3sigma statistic as the two bounds mean less and plus three sigma and holds them to the row's 0.03 V, which no regulator meets, so the row stands in signoff/pending as a tool row. Three standard deviations of the 40 samples of vdd1_mismatch were 22.4 mV at worst (tt, 1.5 V, no load), within 0.03 V.
 
