@@ -462,7 +462,7 @@ The tables below are from the ``signoff run signoff/ldo_sky130.toml`` of 2026-12
 Second sources
 --------------
 
-sizing/second_source.py runs after every sign-off run (``make second-source``, part of ``make test``) and holds the sizing code to the run's figures. It fails on a missing or unreadable run, and on a miss that is not listed in signoff/pending.
+sizing/second_source.py runs after every sign-off run (``make second-source``, part of ``make test``) and holds the sizing code to the run's figures. It fails on a missing or unreadable run, and on a miss that is not listed. A miss is listed in signoff/pending by the words "second source missed" and the check's name in the pending row of the specification row that the figure belongs to, since the command takes no other key of the configuration there.
 
 .. list-table:: Sizing code against the benches (``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic (310 s of eight cores))
    :header-rows: 1

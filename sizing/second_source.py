@@ -14,14 +14,16 @@ from sizing import reference, regulator  # noqa: E402
 from sizing.kits import SizingError  # noqa: E402
 
 LOAD = 5e-6
-# (name, what, tolerance, kind): kind "db" is a difference in dB, "ratio" a relative difference
+# (name, what, tolerance, kind, row): kind "db" is a difference in dB, "ratio" a relative difference; a miss is
+# listed in the pending row of the specification row that the figure belongs to
 CHECKS = (
-    ("psrr_100k", "PSRR at 100 kHz, tt, 2.4 V, 5 uA", 3.0, "db"),
-    ("psrr_1m", "PSRR at 1 MHz, tt, 2.4 V, 5 uA", 3.0, "db"),
-    ("unity_gain", "unity-gain frequency, tt, 2.4 V, 5 uA", 0.20, "ratio"),
-    ("divider_ratio", "vdd2 over vdd1, tt, 2.4 V, no load", 0.01, "ratio"),
-    ("iq", "quiescent current, ff_hot, 3.3 V, no load", 0.10, "ratio"),
+    ("psrr_100k", "PSRR at 100 kHz, tt, 2.4 V, 5 uA", 3.0, "db", "psrr_100k"),
+    ("psrr_1m", "PSRR at 1 MHz, tt, 2.4 V, 5 uA", 3.0, "db", "psrr_1m"),
+    ("unity_gain", "unity-gain frequency, tt, 2.4 V, 5 uA", 0.20, "ratio", "loop_phase_margin"),
+    ("divider_ratio", "vdd2 over vdd1, tt, 2.4 V, no load", 0.01, "ratio", "vdd2"),
+    ("iq", "quiescent current, ff_hot, 3.3 V, no load", 0.10, "ratio", "iq"),
 )
+LISTED = "second source missed"
 SIGMA_LIMIT = 0.03
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
@@ -106,7 +108,7 @@ def bench_figures(values, loop_log):
 def compare(hand, bench):
     """(name, what, hand, bench, difference, tolerance, met) of every check"""
     found = []
-    for name, what, tolerance, kind in CHECKS:
+    for name, what, tolerance, kind, _ in CHECKS:
         if name not in hand or name not in bench:
             raise CheckError(f"no {name} to compare")
         if kind == "db":
@@ -136,13 +138,18 @@ def three_sigma(values, row="vdd1_mismatch"):
 
 
 def read_pending(path, config):
-    """the project's own second-source keys that stand in the pending list"""
-    prefix = f"{config}:second_source:"
+    """the checks whose miss is listed: the pending row of their specification row says "second source missed"
+    followed by the check's name"""
     path = pathlib.Path(path)
     if not path.exists():
         raise CheckError(f"{path} is missing")
-    return {line.split()[0][len(prefix):] for line in path.read_text().splitlines()
-            if line.startswith(prefix)}
+    reasons = {}
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and not line.startswith("#"):
+            reasons[words[0]] = words[1] if len(words) > 1 else ""
+    return {name for name, _, _, _, row in CHECKS
+            if f"{LISTED} {name}" in reasons.get(f"{config}:spec:{row}", "")}
 
 
 def main(argv=None):

@@ -82,10 +82,22 @@ def test_garbled_loop_log_is_refused(tmp_path, text, message):
         second_source.read_printed(tmp_path / "run.log", "ugf_khz")
 
 
+ROWS = {"psrr_100k": "psrr_100k", "iq": "iq", "unity_gain": "loop_phase_margin"}
+
+
 def pending(tmp_path, rows):
     path = tmp_path / "pending"
-    path.write_text("".join(f"ldo_sky130:second_source:{row}  listed\n" for row in rows))
+    path.write_text("".join(f"ldo_sky130:spec:{ROWS[row]}  layout not drawn; second source missed {row}: hand 1\n"
+                            for row in rows))
     return str(path)
+
+
+def test_a_listing_under_another_row_or_check_does_not_count(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("ldo_sky130:spec:psrr_1m  second source missed psrr_100k\n"
+                    "ldo_sky130:spec:psrr_100k  second source missed psrr_1m\n"
+                    "ldo_sg13g2:spec:psrr_100k  second source missed psrr_100k\n")
+    assert second_source.read_pending(path, "ldo_sky130") == set()
 
 
 def test_run_with_its_miss_listed_passes(tmp_path):
