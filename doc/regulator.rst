@@ -29,7 +29,7 @@ The second stage is a current-mode gate driver. A PMOS from vin, driven by the f
 
 The whole MIM bank sits on vdd1 (review case A2), so the output pole is dominant at every load. The phase lead is taken in the amplifier: a lag network of 4 Mohm and twenty 30 by 30 um MIM units (about 36 pF) from x to vin puts a zero near 1 kHz, below the unity-gain frequency at no load. Above the zero the first stage's gain is its transconductance times 4 Mohm. The network returns to vin, so x follows vin at high frequency as the gate does.
 
-The reference voltage passes a low-pass filter of 10 Mohm and one MIM unit (about 1.8 pF, 9 kHz) before the pair. The reference's own vref carries a part of the input ripple (from -4.5 dB at ss_cold and 1.5 V to -16.6 dB at ff_hot and 3.3 V at 100 kHz, studies/regulator), which the loop would pass to vdd1 within its bandwidth.
+The reference voltage passes a low-pass filter of 10 Mohm and one MIM unit (about 1.8 pF, 9 kHz) before the pair. The reference's own vref carries a part of the input ripple (from -4.5 dB at ss_cold and 1.5 V to -16.6 dB at ff_hot and 3.3 V at 100 kHz, by ``make -C studies/regulator table`` on 2026-12-23), which the loop would pass to vdd1 within its bandwidth.
 
 A subthreshold self-biased current reference biases the amplifier and makes the voltage reference. It has its own page in this manual. Until it runs, the amplifier has no tail current and nothing holds the pass gate to vin, so a hold PMOS ties the pass gate to vin while the reference's current output iref is low. A 100 Mohm resistor pulls iref to vss, and once the reference runs its output current lifts iref to near vin and releases the hold (review case S2).
 
@@ -119,7 +119,7 @@ The divider ratio is vdd2 / vdd1 = 0.5 with 8 Mohm in all. The decoupling is com
 
 The quiescent current is budgeted branch by branch at each corner at 3.3 V and no load. The reference's branches follow its own sizing. The tail and the hold take the reference's unit current, except that the hold resistor limits its branch to vin over its resistance where that is less. The gate driver takes 1.25/30 of the pass current, and the divider vdd1 over its resistance at the corner's sheet.
 
-.. list-table:: Quiescent budget at 3.3 V and no load, in uA (sizing code)
+.. list-table:: Quiescent budget at 3.3 V and no load, in uA (``python3 -m sizing.regulator sky130`` on 2026-12-23)
    :header-rows: 1
 
    * - corner
@@ -148,7 +148,7 @@ The loop is modelled as T = gm1 Z_x G_d Z_o. gm1 is the pair's transconductance 
 
 The supply path adds three direct paths, each a node that should follow vin and loses part of it to its capacitance to vss: the amplifier output x through the lag network, the mirror node through the mirror's diode (which pushes x back towards vin) and the pass gate through its diode. What each loses drives gm_pass into Z_o. The reference's own ripple, through the vref filter, reaches vdd1 through the loop's forward gain, and the loop divides the sum.
 
-.. list-table:: Loop by the sizing code
+.. list-table:: Loop by the sizing code (``python3 -m sizing.regulator sky130`` on 2026-12-23)
    :header-rows: 1
 
    * - point
@@ -175,7 +175,7 @@ The supply path adds three direct paths, each a node that should follow vin and 
 Benches
 -------
 
-benches/dc.sp powers the regulator up from 0 V in 1 us, applies the load after 1 ms, and reads vdd1, vdd2 and the input current less the load current at 5.99 ms. It runs a transient rather than an operating point, because the reference's start-up has no dc path. benches/ac.sp puts 1 V of ac on the input and prints the PSRR at 100 kHz and 1 MHz. benches/loop.sp opens the loop at the sense port by a voltage injected in series between vdd1 and sense, and prints the phase margin and the unity-gain frequency of T = -v(vdd1) / v(sense). The pair's gate loads sense, so the series injection reads T whole. Both small-signal benches find their operating point by a 6 ms transient from power-up (ngspice's optran), since a plain Newton start landed at tt, 2.4 V and 5 uA on a false state with vdd1 at 3.03 V. The sign-off command notes that fallback, and the ac bench's vdd1 at its operating point agrees with the dc bench. All three benches serve both kits.
+benches/dc.sp powers the regulator up from 0 V in 1 us, applies the load after 1 ms, and reads vdd1, vdd2 and the input current less the load current at 5.99 ms. It runs a transient rather than an operating point, because the reference's start-up has no dc path. benches/ac.sp puts 1 V of ac on the input and prints the PSRR at 100 kHz and 1 MHz. benches/loop.sp opens the loop at the sense port by a voltage injected in series between vdd1 and sense, and prints the phase margin and the unity-gain frequency of T = -v(vdd1) / v(sense). The pair's gate loads sense, so the series injection reads T whole. Both small-signal benches find their operating point by a 6 ms transient from power-up (ngspice's optran), since a plain Newton start landed at tt, 2.4 V and 5 uA on a false state with vdd1 at 3.03 V in a scratch run on 2026-12-23. The sign-off command notes that fallback. At tt, 2.4 V and 5 uA the ac bench's vdd1 at its operating point was 1.0005 V (``signoff sim signoff/ldo_sky130.toml ac --schematic --corner tt`` on 2026-12-23) and the dc bench's 1.00045 V in the sign-off run below. All three benches serve both kits.
 
 Results on the schematic
 ------------------------

@@ -53,7 +53,8 @@ LOOP_FIGURES = {
                "junction": {"nmos": 0.278e-15}},
 }
 
-CORNERS = {name: (process, temp) for name, process, temp, _ in reference._corner_list("sky130")}
+# name to (process, temp, sheet) of the locked corners, as the reference's sizing holds them
+CORNERS = {name: (process, temp, sheet) for name, process, temp, sheet in reference._corner_list("sky130")}
 FREQUENCIES = (1e5, 1e6)
 LABELS = {1e5: "100 kHz", 1e6: "1 MHz"}
 
@@ -87,25 +88,32 @@ def mim(kit, w, l, cap):
     return density * (w + grow) * (l + grow)
 
 
+def _corner(corner):
+    if corner not in CORNERS:
+        raise SizingError(f"corner = {corner!r} is not a locked corner (known: {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
 def sheet_factor(kit, corner):
     """the resistor body against its typical value at a locked corner; the kit's model has no temperature term"""
-    resistor = kit_figures(kit)["resistor"]
-    process = CORNERS[corner][0]
-    if process == "tt":
-        return 1.0
-    low, high = sorted(resistor.corners.values())
-    return (high if process == "ss" else low) / resistor.sheet
+    return _corner(corner)[2] / kit_figures(kit)["resistor"].sheet
 
 
 def cap_corner(corner):
-    return {"tt": "nom", "ss": "high", "ff": "low"}[CORNERS[corner][0]]
+    return {"tt": "nom", "ss": "high", "ff": "low"}[_corner(corner)[0]]
+
+
+def _characterised(figures, kind):
+    """the size of the characterised diode of kind"""
+    chosen = reference.sizes(figures.kit)
+    return {"nmos": chosen["unit"], "pmos": chosen["mirror"]}[kind]
 
 
 def gm_over_id(figures, kind, process, temp, current):
     """gate transconductance over current of the characterised diode of kind at an equivalent current, from the slope
     of its gate-source voltage over one octave each side; the slope is held below the characterised range, where the
     device is in weak inversion"""
-    size = {"nmos": reference.sizes(figures.kit)["unit"], "pmos": reference.sizes(figures.kit)["mirror"]}[kind]
+    size = _characterised(figures, kind)
     key = (kind, (float(size[0]), float(size[1])), process, float(temp))
     if key not in figures.gate:
         raise SizingError(f"{figures.kit}: no {kind} {size[0]:g}/{size[1]:g} gate-source voltage at {process}, {temp} C")
@@ -124,15 +132,13 @@ def squares(size):
 
 def equivalent(figures, kind, size, current):
     """the current in the characterised diode of kind at the same current per square"""
-    reference_size = {"nmos": reference.sizes(figures.kit)["unit"], "pmos": reference.sizes(figures.kit)["mirror"]}[kind]
-    return current / squares(size) * squares(reference_size)
+    return current / squares(size) * squares(_characterised(figures, kind))
 
 
 def budget(kit, corner, vin=3.3, load=0.0, design=None, ref=None):
     """quiescent current of every branch at a locked corner, in A"""
     design = dict(DESIGN, **(design or {}))
-    if corner not in CORNERS:
-        raise SizingError(f"corner = {corner!r} is not a locked corner (known: {', '.join(CORNERS)})")
+    _corner(corner)
     ref = ref or reference.size(kit)
     unit = _positive("reference current", ref.corners[corner]["current"], "A")
     _positive("vin", vin, "V")
@@ -153,7 +159,8 @@ def budget(kit, corner, vin=3.3, load=0.0, design=None, ref=None):
 
 
 def loop(kit, corner, vin, load, design=None, figures=None, ref=None):
-    """small-signal model of the loop and the supply path at one point"""
+    """small-signal model of the loop and the supply path at one point; the devices' figures are taken at the corner,
+    so vin is only checked here, and selects the reference's rejection in supply_rejection's caller"""
     design = dict(DESIGN, **(design or {}))
     figures = figures or reference.read_figures(kit)
     ref = ref or reference.size(kit, figures)
@@ -165,11 +172,10 @@ def loop(kit, corner, vin, load, design=None, figures=None, ref=None):
         raise SizingError(f"load = {load} A must not be negative")
     for name in ("compensation", "filter", "divider"):
         _positive(name, design[name], "ohm")
-    for name in ("compensation_units", "decoupling_units", "pass_count", "gate_ratio"):
+    for name in ("compensation_units", "filter_units", "decoupling_units", "pass_count", "gate_ratio"):
         _positive(name, design[name], "units")
-    process, temp = CORNERS[corner]
+    process, temp, _ = _corner(corner)
     sheet, cap = sheet_factor(kit, corner), cap_corner(corner)
-    vt = reference.thermal_voltage(temp)
 
     # first stage
     tail = _positive("reference current", ref.corners[corner]["current"], "A")
@@ -225,7 +231,7 @@ def loop(kit, corner, vin, load, design=None, figures=None, ref=None):
     return {"gm1": gm1, "gm_pass": gm_pass, "rc": rc, "cc": cc, "co": co, "ro": ro, "rx": rx, "cx": cx,
             "x_to_vss": x_to_vss, "gate_to_vss": gate_to_vss,
             "gm_gate": gm_gate, "md_to_vss": md_to_vss, "gm3": gm3, "zero_hz": 1 / (2 * math.pi * rc * cc), "gain": gain,
-            "forward": forward, "filter_hz": 1 / (2 * math.pi * rf * cf), "passed": passed, "vt": vt}
+            "forward": forward, "filter_hz": 1 / (2 * math.pi * rf * cf), "passed": passed}
 
 
 def crossing(gain, low=1.0, high=1e9, points=4000):
@@ -308,7 +314,7 @@ def table(kit, design=None):
     devices = {"tail": "nmos", "pair": "nmos", "load": "pmos", "driver": "pmos", "sink": "nmos", "gate": "pmos",
                "pass": "pmos", "hold": "pmos"}
     counts = {"sink": design["gate_ratio"], "pass": design["pass_count"]}
-    lines = [f"# generated by sizing/regulator.py; do not edit", f"kit = \"{kit}\"", f"divider_ratio = {ratio:g}", ""]
+    lines = ["# generated by sizing/regulator.py; do not edit", f"kit = \"{kit}\"", f"divider_ratio = {ratio:g}", ""]
     for name, kind in devices.items():
         w, l = SIZES[name]
         lines += [f"[{name}]", f"device = \"{figures[kind]}\"", f"w = {w}", f"l = {l}", f"count = {counts.get(name, 1)}",

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from sizing import reference, regulator  # noqa: E402
 from sizing.kits import SizingError  # noqa: E402
 
-LOAD = 5e-6
 # (name, what, tolerance, kind, row): kind "db" is a difference in dB, "ratio" a relative difference; a miss is
 # listed in the pending row of the specification row that the figure belongs to
 CHECKS = (
@@ -81,7 +80,7 @@ def hand_figures(kit):
     figures = reference.read_figures(kit)
     ref = reference.size(kit, figures)
     rejection = regulator.read_rejection(kit)
-    model = regulator.loop(kit, "tt", 2.4, LOAD, figures=figures, ref=ref)
+    model = regulator.loop(kit, "tt", 2.4, regulator.DESIGN["load"], figures=figures, ref=ref)
     psrr = {frequency: regulator.supply_rejection(model, frequency,
                                                   regulator.rejection_at(rejection, "tt", 2.4, frequency))
             for frequency in regulator.FREQUENCIES}

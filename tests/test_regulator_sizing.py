@@ -223,8 +223,9 @@ def test_rejection_table_is_read(tmp_path):
         regulator.read_rejection("sky130", tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("name", ["compensation", "filter", "divider"])
-def test_loop_refuses_a_resistance_not_above_zero(figures, ref, name):
+@pytest.mark.parametrize("name", ["compensation", "filter", "divider", "decoupling_units", "compensation_units",
+                                  "filter_units"])
+def test_loop_refuses_a_resistance_or_capacitance_not_above_zero(figures, ref, name):
     with pytest.raises(SizingError, match=f"{name} = 0"):
         regulator.loop("sky130", "tt", 2.4, 5e-6, design={name: 0}, figures=figures, ref=ref)
 
@@ -234,9 +235,14 @@ def test_loop_refuses_a_negative_load(figures, ref):
         regulator.loop("sky130", "tt", 2.4, -1e-6, figures=figures, ref=ref)
 
 
-def test_loop_refuses_zero_capacitance(figures, ref):
-    with pytest.raises(SizingError, match="decoupling_units = 0"):
-        regulator.loop("sky130", "tt", 2.4, 5e-6, design={"decoupling_units": 0}, figures=figures, ref=ref)
+def test_loop_refuses_an_unknown_corner(figures, ref):
+    with pytest.raises(SizingError, match="corner = 'ff_warm'"):
+        regulator.loop("sky130", "ff_warm", 2.4, 5e-6, figures=figures, ref=ref)
+
+
+@pytest.mark.parametrize("corner, factor", [("tt", 1.0), ("ss_cold", 2300 / 2000), ("ff_hot", 1700 / 2000)])
+def test_sheet_factor_follows_the_reference_corners(corner, factor):
+    assert regulator.sheet_factor("sky130", corner) == pytest.approx(factor)
 
 
 def test_device_figure_missing_for_a_corner(figures, ref):

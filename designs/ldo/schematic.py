@@ -54,11 +54,9 @@ SYMBOLS = {"sky130": {"nmos": "sky130_fd_pr/{device}.sym", "pmos": "sky130_fd_pr
                       "resistor": "sky130_fd_pr/res_xhigh_po_0p35.sym", "capacitor": "sky130_fd_pr/cap_mim_m3_1.sym"}}
 
 
-def attributes(kit, name, kind, entry):
+def attributes(name, kind, entry):
     if kind == "capacitor":
         return f"name={name}\nmodel={entry['device']}\nW={entry['w']}\nL={entry['l']}\nMF=1\nspiceprefix=X"
-    if kind == "resistor":
-        return sky130_attributes(name, kind, entry)
     return sky130_attributes(name, kind, entry)
 
 
@@ -82,7 +80,7 @@ def schematic(kit, table):
         x, y = 200 + (index % 10) * 200, (index // 10) * 200
         entry = table[key]
         symbol = SYMBOLS[kit][kind].format(device=entry["device"])
-        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes(kit, name, kind, entry)}}}")
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes(name, kind, entry)}}}")
         for pin, net in pins.items():
             dx, dy = pins_of(kind)[pin]
             labels += 1
