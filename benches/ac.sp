@@ -1,5 +1,5 @@
 * regulator supply rejection: vdd1 against a small signal on the input at {vdd} input and {iload} load
-xdut vin vdd1 vdd2 vdd1 0 ldo
+xdut vin vdd1 vdd2 vdd1 vin 0 ldo
 vin vin 0 dc {vdd} ac 1
 iload vdd1 0 {iload}
 

@@ -1,5 +1,5 @@
 * regulator dc: vdd1, vdd2 and the quiescent current at {vdd} input and {iload} load
-xdut vin vdd1 vdd2 vdd1 0 ldo
+xdut vin vdd1 vdd2 vdd1 vin 0 ldo
 vin vin 0 pwl(0 0 1u {vdd})
 vload vdd1 load 0
 iload load 0 pwl(0 0 1m 0 1.1m {iload})

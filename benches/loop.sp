@@ -1,6 +1,6 @@
 * regulator loop gain at {vdd} input and {iload} load, opened at the sense port by a voltage injected in series
 * between vdd1 and sense; the gate of the input pair loads sense, so T = -v(vdd1) / v(sense)
-xdut vin vdd1 vdd2 sense 0 ldo
+xdut vin vdd1 vdd2 sense vin 0 ldo
 vin vin 0 dc {vdd}
 iload vdd1 0 {iload}
 vinj sense vdd1 dc 0 ac 1

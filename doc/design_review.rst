@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp), the findings of the review of the plan's architecture change for the second review's cases (A1 to A4), and the findings of the review of the regulator's two-stage amplifier (C1 to C4). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user (U1 to U3), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp), the findings of the review of the plan's architecture change for the second review's cases (A1 to A4), the findings of the review of the regulator's two-stage amplifier (C1 to C4), and the findings of the review of the SKY130 input clamp (E1 to E8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -34,7 +34,7 @@ Findings of the design review
      - Halving the reference resistor might leave iq under 2 uA, and the plan would then have moved the fault to another row.
      - medium
      - The fault keeps spec:iq and is planted in the generated sizing table. A miss stands in signoff/pending. The plan's estimate puts about 0.6 uA in reference-derived branches, which gives about 2.3 uA under the fault at ff_hot.
-     - Not covered yet, because the fault entry is not planted. The sizing code now budgets every branch at each corner, and its 0.520 uA at ff_hot, 3.3 V and no load agrees with the dc bench's 0.5365 uA within 3.1 % (sizing/second_source.py after the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic). The fault's run, with iq at ff_hot held against the hand figure, will cover the case.
+     - Not covered yet, because the fault entry is not planted. The sizing code now budgets every branch at each corner, the clamp's among them, and its 0.653 uA at ff_hot, 3.3 V and no load agrees with the dc bench's 0.669 uA within 2.4 % (sizing/second_source.py after the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic with the clamp in place). The fault's run, with iq at ff_hot held against the hand figure, will cover the case.
    * - R5
      - A via stack is a single net, so the extracted netlist shows no resistance for it, and its test cell has no second port to measure between.
      - medium
@@ -74,7 +74,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The second review of the plan found these cases by reading the plan and the specification, without simulation. Only S3 has been simulated here, as a study of bare stacks. None of the parts concerned is built yet, so each case stands in signoff/pending on both kits until its run exists and passes.
+The second review of the plan found these cases by reading the plan and the specification, without simulation. S1 and, on SKY130, S3 are covered on the schematic. Each case stands in signoff/pending until its run passes on the layout of both kits.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ The second review of the plan found these cases by reading the plan and the spec
    * - S3
      - No surge current or highest safe vin is given for the clamp, and no bench takes vin above 3.3 V, so a clamp that never conducts meets every row. A stack of native devices sized for low leakage at 3.3 V and 85 C may conduct little more above 3.3 V, so a strong field can drive vin past the device ratings.
      - high
-     - The clamp's surge current and highest safe vin are stated for each kit. On SKY130, enhancement NMOS diodes (nfet_g5v0d10v5) are considered in place of the native device, and the clamp bench settles the choice.
-     - Not covered yet, because the clamp is not built. The stack study of studies/clamp shows the case holds for bare native and enhancement stacks on SKY130 (see the regulator page). A clamp bench at all corners, which checks vin at the surge current against the highest safe vin and the leakage at 3.3 V, will cover it. The case stands in signoff/pending as clamp_surge and clamp_leakage.
+     - The surge is 100 uA and the highest safe vin 5.0 V on SKY130, the rating of the g5v0d10v5 devices. The SKY130 clamp is a comparator against vref driving an enhancement shunt (A1), and the native device serves in none of its places (regulator page, section Input clamp).
+     - On SKY130, the rows clamp_surge, clamp_peak and clamp_leakage at every locked corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: vin at 100 uA at most 4.423 V, the peak after a 100 uA step into a running input at most 4.485 V, and the clamp current at 3.3 V at most 0.133 uA, all at ss_cold or ff_hot. The crossings and 40 mismatch samples at each corner ran in ``make -C studies/clamp clamp`` on 2026-12-23. The rows stand in signoff/pending until the layout exists. SG13G2 is not covered yet.
    * - S4
      - The plan does not say whether wl must be low while pre_n is low. A controller that holds the selected wordline through precharge makes every programmed cell on that row fight its precharge device, which loads vdd1 far beyond its 5 uA, while a bench that raises wl only after precharge still reads every bit correctly.
      - medium
@@ -109,7 +109,7 @@ The second review of the plan found these cases by reading the plan and the spec
 Cases of the review of the architecture change
 ----------------------------------------------
 
-The second review's cases changed the plan, and one reviewer worked the changed plan through by hand and with short ngspice runs (a real pass device, a behavioural amplifier, passives scaled to the corners). A1 and A3 concern the clamp, which is not built yet.
+The second review's cases changed the plan, and one reviewer worked the changed plan through by hand and with short ngspice runs (a real pass device, a behavioural amplifier, passives scaled to the corners). A1 and A3 concern the clamp, which is built on SKY130 only.
 
 .. list-table::
    :header-rows: 1
@@ -124,12 +124,12 @@ The second review's cases changed the plan, and one reviewer worked the changed 
      - No diode stack with a resistor and a shunt holds both clamp rows on SKY130 over corners. Three enhancement diodes with 10 Mohm and a 100/1 shunt leak 0.46 uA at ff_hot and 3.3 V and still need 5.49 V for 100 uA at ss_cold, four never pass 100 uA below 6 V at ss_cold, and native stacks leak even fourteen high. The trip point moves about 1.6 V between the corners.
      - high
      - The clamp compares a high-ohmic divider of vin with the voltage reference and turns on an enhancement shunt through a comparator, whose currents count in iq. The devices that the request names are used where they serve, and the regulator page records where they cannot.
-     - Not covered yet, because the clamp is not built. The clamp bench at every corner (vin at 100 uA, current at 3.3 V) will cover it.
+     - On SKY130, the clamp bench at every locked corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: vin at 100 uA 4.338 (ff_hot) to 4.423 V (ss_cold), and the clamp's current at 3.3 V 0.086 (ss_cold) to 0.133 uA (ff_hot). The trip moves 52 mV over the locked corners (trip_v 4.158 to 4.210 V). The same bench at the crossings, and the clamp and reference alone over 40 samples at each corner, in ``make -C studies/clamp clamp`` on 2026-12-23 (regulator page, section Input clamp).
    * - A2
      - A small MIM on vdd1 with the main bank behind a series resistor gives 56 to 73 degrees of margin, but the PSRR at 1 MHz and 5 uA falls to 22.4 dB at ss_cold and 1.5 V, because above the zero the bank is seen through the resistor. A smaller resistor restores the PSRR and loses the margin at ff_hot with no load.
      - high
      - The whole MIM bank sits on vdd1, and the phase lead is taken in the amplifier. The sizing code computes the margin and the PSRR of one sizing together.
-     - The sizing code (``python3 -m sizing.regulator sky130``) gives 54.1 degrees at ff_hot, 3.3 V and no load, and 33.6 and 39.8 dB at 100 kHz and 1 MHz at ss_cold, 1.5 V and 5 uA. In the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic the same sizing gave 51.4 degrees and 29.3 and 34.3 dB at those points. The hand PSRR at 100 kHz misses the bench by more than 3 dB at tt (see the regulator page), and that miss stands in signoff/pending.
+     - The sizing code (``python3 -m sizing.regulator sky130``) gives 54.1 degrees at ff_hot, 3.3 V and no load, and 33.6 and 39.8 dB at 100 kHz and 1 MHz at ss_cold, 1.5 V and 5 uA. In the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic with the clamp in place the same sizing gave 51.4 degrees and 29.5 and 34.3 dB at those points. The hand PSRR at 100 kHz misses the bench by more than 3 dB at tt (see the regulator page), and that miss stands in signoff/pending.
    * - A3
      - On SG13G2 the clamp window of 3.3 to 3.6 V is plus or minus 150 mV around a 3.45 V trip, and the reference's corners, its mismatch, the comparator's offset and the divider's ratio move the trip by 191 mV in the worst case and 156 mV in a root sum.
      - high
@@ -139,7 +139,7 @@ The second review's cases changed the plan, and one reviewer worked the changed 
      - The quiescent estimate scaled only the reference to ff_hot. With the amplifier tail and the divider scaled too it reached 1.98 uA at ff_hot and 3.3 V with no load, before the hold and the clamp's comparator.
      - medium
      - Every branch is budgeted at each corner by the sizing code, with an 8 Mohm divider.
-     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic, without the clamp: 0.7233 uA at most (ff_hot, 1.5 V, 5 uA), and 0.5365 uA at ff_hot, 3.3 V and no load against the sizing's 0.520 uA. The clamp's 0.2 uA share stays free until the clamp is built.
+     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic, with the clamp in place: 0.846 uA at most (ff_hot, 3.3 V, 5 uA), and 0.669 uA at ff_hot, 3.3 V and no load against the sizing's 0.653 uA (sizing/second_source.py).
 
 Findings of the review of the two-stage amplifier
 -------------------------------------------------
@@ -174,7 +174,62 @@ The regulator as first sized on SKY130 drives the pass gate through a second sta
      - The hold path draws more than its share. The 100 Mohm hold resistor takes 41 to 42 nA at ff_cold and ff_hot and 3.3 V, against the plan's 0.02 uA for start-up and hold, and the gate driver takes about 4.3 % of the load, which the plan's table leaves out.
      - low
      - The sizing code budgets the hold as the lesser of the reference's unit current and vin over the hold resistor, and the gate driver with the divider's current. The iq row holds.
-     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic (0.7233 uA at most), and the budget against the dc bench at ff_hot, 3.3 V and no load in sizing/second_source.py.
+     - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic with the clamp in place (0.846 uA at most), and the budget against the dc bench at ff_hot, 3.3 V and no load in sizing/second_source.py.
+
+Findings of the review of the input clamp
+-----------------------------------------
+
+One reviewer, who had the requirements and the change, looked for failing cases in the SKY130 clamp as first sized (a 10/1 shunt and a 20 by 20 um Miller capacitor) and in the clamp port on the regulator, before the clamp joined the regulator. The reviewer ran scratch copies of the clamp with the reference at the five corners with ngspice on 2026-12-23, and no run of the whole regulator, of extracted netlists or of SG13G2. Those decks are not kept in the tree. What held: the leakage at 3.3 V (0.080 to 0.125 uA, and 0.1205 to 0.1278 uA over 20 samples at ff_hot), the trip window over 20 samples at ff_hot and ss_cold (0.2 uA reached at 4.26 to 4.50 V), the stability of the shunt loop with 1 pF to 10 nF of storage and series resistance at 10 to 300 uA, no latch at a low input on power-up from sources of 10 kohm to 3.3 Mohm, and the reference's start-up and vref with the clamp's gates on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - A 100 uA surge into an input already running at 3.3 V overshoots 5.0 V. With the input released from 3.3 V as 100 uA steps in with a 1 us edge, vin peaked above 5.0 V at every corner with 1 nF of storage, and at 5.17 V at ss_cold with 3.3 nF. The comparator was running, and too slow, and the Miller kick was shared with the gate resistor's capacitance.
+     - high
+     - The shunt is 20/0.5 um in place of 10/1 (the same ratio with a quarter of the gate), and the Miller capacitor 30 by 30 um. A 40/1 shunt alone still gave 5.008 V at ss_cold with 3.3 and 10 nF in scratch runs.
+     - The own row clamp_peak (100 pF of storage) at every locked corner in CI: 4.485 V at most, at ss_cold. The study ``make -C studies/clamp clamp`` on 2026-12-23 steps into 100 pF to 10 nF: 4.77 V at most, at ss_cold with 10 nF.
+   * - E2
+     - The bench read only the settled vin of a ramp from 0 V, which every case of E1 passes.
+     - high
+     - The bench has a third copy of the regulator, held at 3.3 V and then stepped with 100 uA, whose highest vin is the row clamp_peak.
+     - clamp_peak in CI, as E1.
+   * - E3
+     - Little drive margin at ss_cold. The comparator's output swing is limited to about its tail current times the 100 Mohm gate resistor. With the 10/1 shunt, vin reached 5.05 V at 300 uA, and the settled vin at 100 uA spread with a sigma of 65 mV over 20 samples.
+     - medium
+     - The wider and shorter shunt needs less gate drive. The clamp is rated for the 100 uA of the row.
+     - The study's 40 samples at ss_cold: vin at 100 uA 4.394 to 4.568 V.
+   * - E4
+     - The comparator's gate on the unfiltered vref carries input ripple into vref: at 1 MHz, tt and 3.3 V the ratio of vref ripple to input ripple rose from 0.064 to 0.233.
+     - medium
+     - Declined. The regulator's 10 Mohm and 1.8 pF filter takes it out before the amplifier. A separate filter for the clamp and the pair's bodies on their common source were not needed.
+     - The psrr_100k and psrr_1m rows with the clamp in place, in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic: 29.4 dB at 100 kHz and 33.9 dB at 1 MHz at least, against 29.2 and 33.8 dB before the clamp.
+   * - E5
+     - The clamp port can be left unjoined, and no check fails. With the port open a forced input rose to 86 V. Only the clamp bench exercises the clamp, and it joins the port itself.
+     - medium
+     - Kept, as the sense port is kept. The port is the only way to measure the clamp's current on the extracted regulator. The regulator page states that the tile joins it to vin.
+     - Not covered yet. The tile's own check that clamp and vin are one net comes with the tile.
+   * - E6
+     - Without an input list the rows would run the fed copy at the corner's own input, and read 0.044 to 0.079 uA where 3.3 V gives 0.080 to 0.100 uA.
+     - low
+     - clamp_surge, clamp_peak and clamp_leakage carry at = {vdd = [3.3]}.
+     - The rows' points in every run.
+   * - E7
+     - A trip measured at the first crossing of 0.2 uA read the kick of the power-up edge, which drives 0.72 to 1.31 mA through the shunt, and gave 3.300 V.
+     - low
+     - trip_v and onset_v are measured from 3 ms on, in the slow ramp.
+     - sizing/second_source.py holds trip_v at tt to the hand trip within 2 %.
+   * - E8
+     - The Miller kick slows the power-up from a weak source. From 3.6 V through 100 kohm with 100 pF of storage, vin reached 3.0 V after 99 us at tt and 144 us at ss_cold, against about 20 us without the clamp, and the reference at ss_cold started 42 us after vin reached 1.5 V instead of 29 us.
+     - low
+     - Recorded on the regulator page. The start-up rows of the reference and the regulator run from an ideal source.
+     - Not covered yet. A start-up bench with a source resistance would cover it, and none is planned in this release.
 
 Findings from a fresh clone
 ---------------------------

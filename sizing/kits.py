@@ -1,8 +1,16 @@
+import math
 from dataclasses import dataclass
 
 
 class SizingError(ValueError):
     pass
+
+
+def positive(name, value, unit):
+    """value, or SizingError where it is not a finite number above 0"""
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise SizingError(f"{name} = {value} {unit} must be above 0")
+    return value
 
 
 @dataclass(frozen=True)

@@ -6,8 +6,8 @@ import csv
 import math
 import pathlib
 
-from sizing import reference
-from sizing.kits import SizingError, kit_figures
+from sizing import clamp, reference
+from sizing.kits import SizingError, kit_figures, positive as _positive
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -57,12 +57,6 @@ LOOP_FIGURES = {
 CORNERS = {name: (process, temp, sheet) for name, process, temp, sheet in reference._corner_list("sky130")}
 FREQUENCIES = (1e5, 1e6)
 LABELS = {1e5: "100 kHz", 1e6: "1 MHz"}
-
-
-def _positive(name, value, unit):
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-        raise SizingError(f"{name} = {value} {unit} must be above 0")
-    return value
 
 
 def divider(vdd1, vdd2, total):
@@ -155,6 +149,7 @@ def budget(kit, corner, vin=3.3, load=0.0, design=None, ref=None):
         "gate driver": passed / count * (1 + 1 / ratio),
         "start-up hold": hold,
         "divider": divider_current,
+        "input clamp": sum(clamp.currents(kit, corner, vin, ref=ref).values()),
     }
 
 

@@ -1,5 +1,6 @@
 """Holds the regulator's hand sizing against the figures of a sign-off run on the schematic, at the points named in
-the regulator manual (Regulator, section Second sources), and stands in for the stretch row vdd1_3sigma."""
+the regulator manual (Regulator, section Second sources), and holds the met stretch row vdd1_3sigma, which the
+command prints but does not gate."""
 import argparse
 import csv
 import math
@@ -7,10 +8,11 @@ import pathlib
 import re
 import statistics
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sizing import reference, regulator  # noqa: E402
+from sizing import clamp, reference, regulator  # noqa: E402
 from sizing.kits import SizingError  # noqa: E402
 
 # (name, what, tolerance, kind, row): kind "db" is a difference in dB, "ratio" a relative difference; a miss is
@@ -21,9 +23,10 @@ CHECKS = (
     ("unity_gain", "unity-gain frequency, tt, 2.4 V, 5 uA", 0.20, "ratio", "loop_phase_margin"),
     ("divider_ratio", "vdd2 over vdd1, tt, 2.4 V, no load", 0.01, "ratio", "vdd2"),
     ("iq", "quiescent current, ff_hot, 3.3 V, no load", 0.10, "ratio", "iq"),
+    ("clamp_trip", "clamp trip point, tt, 3.3 V", 0.02, "ratio", "clamp_surge"),
 )
 LISTED = "second source missed"
-SIGMA_LIMIT = 0.03
+SIGMA_LIMIT = 0.010
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -76,6 +79,16 @@ def read_printed(path, name):
     return number
 
 
+def clamp_trip(kit, vref, path=None):
+    """the clamp's trip point from its divider in the device table and the reference voltage"""
+    path = pathlib.Path(path or ROOT / "designs" / "clamp" / f"{kit}.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+        return clamp.trip(table["top"]["ohms"], table["bottom"]["ohms"], vref)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{path}: no divider to read ({error})") from None
+
+
 def hand_figures(kit):
     figures = reference.read_figures(kit)
     ref = reference.size(kit, figures)
@@ -91,16 +104,18 @@ def hand_figures(kit):
         "divider_ratio": regulator.divider(regulator.DESIGN["vdd1"], regulator.DESIGN["vdd2"],
                                            regulator.DESIGN["divider"])[0],
         "iq": sum(regulator.budget(kit, "ff_hot", 3.3, 0.0, ref=ref).values()) * 1e6,
+        "clamp_trip": clamp_trip(kit, ref.corners["tt"]["vref"]),
     }
 
 
-def bench_figures(values, loop_log):
+def bench_figures(values, loop_log, clamp_log):
     return {
         "psrr_100k": value(values, "psrr_100k", "tt iload=5e-06 vdd=2.4"),
         "psrr_1m": value(values, "psrr_1m", "tt iload=5e-06 vdd=2.4"),
         "unity_gain": read_printed(loop_log, "ugf_khz") * 1e3,
         "divider_ratio": value(values, "vdd2", "tt iload=0 vdd=2.4") / value(values, "vdd1", "tt iload=0 vdd=2.4"),
         "iq": value(values, "iq", "ff_hot iload=0 vdd=3.3"),
+        "clamp_trip": read_printed(clamp_log, "trip_v"),
     }
 
 
@@ -120,8 +135,8 @@ def compare(hand, bench):
     return found
 
 
-def three_sigma(values, row="vdd1_mismatch"):
-    """three standard deviations of a row's samples at each point, from the same run"""
+def sigma(values, row="vdd1_mismatch"):
+    """the standard deviation of a row's samples at each point, from the same run"""
     points = {}
     for (name, where), number in values.items():
         if name == row and " sample " in where:
@@ -132,8 +147,16 @@ def three_sigma(values, row="vdd1_mismatch"):
     for where, samples in points.items():
         if len(samples) < 2:
             raise CheckError(f"{row} at {where} has {len(samples)} sample, too few for a spread")
-        found[where] = 3 * statistics.stdev(samples)
+        found[where] = statistics.stdev(samples)
     return found
+
+
+def widest(spreads):
+    """the point with the widest spread, and whether it holds the limit"""
+    if not spreads:
+        raise CheckError("no spread to judge")
+    worst = max(spreads, key=spreads.get)
+    return worst, spreads[worst] <= SIGMA_LIMIT
 
 
 def read_pending(path, config):
@@ -161,10 +184,11 @@ def main(argv=None):
     folder = pathlib.Path(arguments.run or ROOT / "build" / "signoff" / config)
     try:
         values = read_values(folder / "spec" / "values.csv")
-        bench = bench_figures(values, folder / "spec" / "loop" / "tt_iload_5e-06_vdd_2.4" / "run.log")
+        bench = bench_figures(values, folder / "spec" / "loop" / "tt_iload_5e-06_vdd_2.4" / "run.log",
+                              folder / "spec" / "clamp" / "tt_vdd_3.3" / "run.log")
         hand = hand_figures(arguments.kit)
         listed = read_pending(arguments.pending, config)
-        spreads = three_sigma(values)
+        spreads = sigma(values)
     except (CheckError, SizingError) as error:
         print(f"second source: {error}", file=sys.stderr)
         return 1
@@ -184,9 +208,8 @@ def main(argv=None):
             failed = True
         print(f"{name:14} {hand_value:10.4g} {bench_value:10.4g} {difference:11.3g} {tolerance:10.3g}  {verdict} "
               f"({what})")
-    worst = max(spreads, key=spreads.get)
-    met = spreads[worst] <= SIGMA_LIMIT
-    print(f"vdd1 3 sigma over the samples of vdd1_mismatch: {spreads[worst] * 1e3:.2f} mV at worst ({worst}), "
+    worst, met = widest(spreads)
+    print(f"vdd1 sigma over the samples of vdd1_mismatch: {spreads[worst] * 1e3:.2f} mV at worst ({worst}), "
           f"limit {SIGMA_LIMIT * 1e3:g} mV: {'met' if met else 'MISSED'}")
     failed = failed or not met
     return 1 if failed else 0

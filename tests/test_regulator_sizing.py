@@ -93,8 +93,10 @@ def test_budget_at_ff_hot_against_hand(ref):
     # the hold resistor's 100 Mohm at the low sheet, 85 Mohm, takes 38.8 nA at 3.3 V, under the reference's 55 nA
     assert branches["start-up hold"] == pytest.approx(3.3 / 85e6)
     assert unit > 3.3 / 85e6
+    # the clamp's 42 Mohm divider at the low sheet, and its comparator at three quarters of the unit current
+    assert branches["input clamp"] == pytest.approx(3.3 / (42e6 * 1700 / 2000) + 0.75 * unit)
     assert sum(branches.values()) == pytest.approx(ref.corners["ff_hot"]["iq"] + unit + 3.3 / 85e6
-                                                   + divider * (1 + 1.25 / 30))
+                                                   + divider * (1 + 1.25 / 30) + branches["input clamp"])
 
 
 def test_hold_follows_the_reference_current_at_low_input(ref):
@@ -104,9 +106,11 @@ def test_hold_follows_the_reference_current_at_low_input(ref):
     assert regulator.budget("sky130", "ss_cold", vin=1.5, ref=ref)["start-up hold"] == pytest.approx(1.5 / 115e6)
 
 
-def test_budget_holds_the_quiescent_limit_with_the_clamp_share(ref):
+def test_budget_holds_the_quiescent_limit_and_the_clamp_share(ref):
     for corner in regulator.CORNERS:
-        assert sum(regulator.budget("sky130", corner, ref=ref).values()) + 0.2e-6 < 2.0e-6
+        branches = regulator.budget("sky130", corner, ref=ref)
+        assert branches["input clamp"] < 0.2e-6
+        assert sum(branches.values()) < 2.0e-6
 
 
 def test_budget_refuses_an_unknown_corner(ref):

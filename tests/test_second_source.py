@@ -1,4 +1,5 @@
 import pathlib
+import shutil
 
 import pytest
 
@@ -7,7 +8,8 @@ from sizing.second_source import CheckError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "regulator"
-HAND = {"psrr_100k": 40.0, "psrr_1m": 38.0, "unity_gain": 70e3, "divider_ratio": 0.5, "iq": 0.52}
+HAND = {"psrr_100k": 40.0, "psrr_1m": 38.0, "unity_gain": 70e3, "divider_ratio": 0.5, "iq": 0.52,
+        "clamp_trip": 4.2}
 
 
 def verdicts(bench):
@@ -31,6 +33,28 @@ def test_divider_ratio_and_iq_past_their_tolerance():
     assert all(verdicts(dict(HAND, divider_ratio=0.5 / 1.009, iq=0.52 / 0.91)).values())
 
 
+@pytest.mark.parametrize("bench, met", [(4.2 / 1.0199, True), (4.2 / 1.0201, False), (4.2 / 0.9801, True),
+                                        (4.2 / 0.9799, False)])
+def test_clamp_trip_just_inside_and_past_two_percent(bench, met):
+    assert verdicts(dict(HAND, clamp_trip=bench))["clamp_trip"] is met
+
+
+def test_clamp_trip_against_hand(tmp_path):
+    table = tmp_path / "clamp.toml"
+    table.write_text("[top]\nohms = 32e6\n[bottom]\nohms = 10e6\n")
+    assert second_source.clamp_trip("sky130", 1.0, table) == pytest.approx(4.2)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no divider to read"), ("[top]\nohms = 32e6\n", "no divider to read"),
+                                           ("[top\n", "no divider to read")])
+def test_missing_or_garbled_clamp_table_is_refused(tmp_path, text, message):
+    table = tmp_path / "clamp.toml"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        second_source.clamp_trip("sky130", 1.0, table)
+
+
 def test_a_bench_figure_of_zero_is_refused():
     with pytest.raises(CheckError, match="iq from the bench is 0"):
         second_source.compare(HAND, dict(HAND, iq=0.0))
@@ -46,24 +70,37 @@ def samples(where, numbers):
 
 
 @pytest.mark.parametrize("first, second", [((1.0, 1.02), (1.0, 1.002)), ((1.0, 1.002), (1.0, 1.02))])
-def test_three_sigma_keeps_every_point_in_either_order(first, second):
+def test_sigma_keeps_every_point_in_either_order(first, second):
     values = {**samples("tt vdd=1.5", first), **samples("tt vdd=3.3", second)}
-    found = second_source.three_sigma(values)
+    found = second_source.sigma(values)
     wide = "tt vdd=1.5" if first[1] > second[1] else "tt vdd=3.3"
     assert max(found, key=found.get) == wide
-    assert found[wide] == pytest.approx(3 * 0.02 / 2 ** 0.5)
+    assert found[wide] == pytest.approx(0.02 / 2 ** 0.5)
 
 
-def test_three_sigma_refuses_a_run_without_samples():
+@pytest.mark.parametrize("spreads, worst, met", [
+    ({"tt vdd=1.5": 0.0099, "tt vdd=3.3": 0.0101}, "tt vdd=3.3", False),
+    ({"tt vdd=1.5": 0.0101, "tt vdd=3.3": 0.0099}, "tt vdd=1.5", False),
+    ({"tt vdd=1.5": 0.0098, "tt vdd=3.3": 0.0099}, "tt vdd=3.3", True)])
+def test_sigma_limit_just_inside_and_past_ten_millivolts(spreads, worst, met):
+    assert second_source.widest(spreads) == (worst, met)
+
+
+def test_no_spread_is_refused():
+    with pytest.raises(CheckError, match="no spread"):
+        second_source.widest({})
+
+
+def test_sigma_refuses_a_run_without_samples():
     with pytest.raises(CheckError, match="no samples of vdd1_mismatch"):
-        second_source.three_sigma({("vdd1", "tt"): 1.0})
+        second_source.sigma({("vdd1", "tt"): 1.0})
     with pytest.raises(CheckError, match="too few"):
-        second_source.three_sigma(samples("tt", (1.0,)))
+        second_source.sigma(samples("tt", (1.0,)))
 
 
 def test_values_are_read():
     values = second_source.read_values(CASES / "run" / "spec" / "values.csv")
-    assert values[("iq", "ff_hot iload=0 vdd=3.3")] == pytest.approx(0.5365)
+    assert values[("iq", "ff_hot iload=0 vdd=3.3")] == pytest.approx(0.6683339)
 
 
 @pytest.mark.parametrize("case, message", [("values_garbled.csv", "is not a number"),
@@ -115,3 +152,11 @@ def test_a_met_check_left_in_pending_fails(tmp_path):
 
 def test_a_run_without_values_fails(tmp_path):
     assert second_source.main(["sky130", "--run", str(tmp_path), "--pending", pending(tmp_path, [])]) == 1
+
+
+def test_a_run_without_the_clamp_trip_fails(tmp_path):
+    shutil.copytree(CASES / "run", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "clamp" / "tt_vdd_3.3" / "run.log"
+    log.write_text(log.read_text().replace("trip_v = ", "trip = "))
+    assert second_source.main(["sky130", "--run", str(tmp_path / "run"),
+                               "--pending", pending(tmp_path, ["psrr_100k"])]) == 1

@@ -1,0 +1,2 @@
+[shunt
+device = "nfet_g5v0d10v5"
