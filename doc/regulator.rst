@@ -312,7 +312,7 @@ The request names nfet_05v0_nvt for the clamp. It serves in none of the clamp's 
      - 0.133
      - not reached by 6 V (7.25 V forced)
 
-The plan's other use of the native device, a cascode of the shunt, was not tried, because it has nothing to mend: the enhancement shunt takes the whole input range on its drain, and its off-state current at 3.3 V is of the order of 1 nA (changing the shunt from 10/1 to 20/0.5 moved the clamp current at ff_hot from 0.1318 to 0.1327 uA).
+The plan's other use of the native device, a cascode of the shunt, was not tried, because it has nothing to mend: the enhancement shunt takes the whole input range on its drain, and its off-state current at 3.3 V is of the order of 1 nA (changing the shunt from 10/1 to 20/0.5 moved the clamp current at ff_hot from 0.1318 to 0.1327 uA, in the sign-off runs of 2026-12-23 before and after the change).
 
 A first study of bare diode stacks (``make -C studies/clamp`` on 2026-12-22, each device w=10 l=4 um with its body on vss) shows why no stack meets both rows. The enhancement stack has the sharper knee, but four devices that leak little at 3.3 V and 85 C pass only 0.05 uA at 5 V at ss and -40 C.
 

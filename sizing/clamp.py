@@ -33,13 +33,6 @@ KINDS = {"bias": "nmos", "diode": "pmos", "tail": "pmos", "pair": "pmos", "load"
 MILLER = (30.0, 30.0)
 
 
-def _corner(kit, corner):
-    corners = {name: (process, temp, sheet) for name, process, temp, sheet in reference._corner_list(kit)}
-    if corner not in corners:
-        raise SizingError(f"corner = {corner!r} is not a locked corner (known: {', '.join(corners)})")
-    return corners[corner]
-
-
 def divider(trip, vref, total, rating=DESIGN["rating"], top=DESIGN["top"]):
     """top and bottom resistance of the divider that puts vref on its tap at the trip point"""
     _positive("trip", trip, "V")
@@ -64,7 +57,7 @@ def currents(kit, corner, vin=3.3, design=None, ref=None):
     design = dict(DESIGN, **(design or {}))
     _positive("vin", vin, "V")
     _positive("divider", design["divider"], "ohm")
-    _, _, sheet = _corner(kit, corner)
+    _, _, sheet = reference.locked_corner(kit, corner)
     ref = ref or reference.size(kit)
     unit = _positive("reference current", ref.corners[corner]["current"], "A")
     bias = unit * squares(SIZES["bias"]) / squares(reference.sizes(kit)["unit"])

@@ -309,6 +309,14 @@ def _corner_list(kit):
     ]
 
 
+def locked_corner(kit, name):
+    """(process, temp, sheet) of a locked corner"""
+    corners = {corner: (process, temp, sheet) for corner, process, temp, sheet in _corner_list(kit)}
+    if name not in corners:
+        raise SizingError(f"corner = {name!r} is not a locked corner (known: {', '.join(corners)})")
+    return corners[name]
+
+
 # the groups of the mismatch spread, by the terms of vref_sigma
 SPREAD_GROUPS = {
     "pair units": ("MNA", "MNB"),

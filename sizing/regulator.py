@@ -83,9 +83,7 @@ def mim(kit, w, l, cap):
 
 
 def _corner(corner):
-    if corner not in CORNERS:
-        raise SizingError(f"corner = {corner!r} is not a locked corner (known: {', '.join(CORNERS)})")
-    return CORNERS[corner]
+    return reference.locked_corner("sky130", corner)
 
 
 def sheet_factor(kit, corner):
