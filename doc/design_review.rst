@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user and from the review of the lock copies and of bad input (U1 to U8), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp), the findings of the review of the plan's architecture change for the second review's cases (A1 to A4), the findings of the review of the regulator's two-stage amplifier (C1 to C4), and the findings of the review of the SKY130 input clamp (E1 to E8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
+This table holds every finding of the design review of the plan (R1 to R11), every case of the second review of the plan (S1 to S4), the findings from trying a fresh clone as a new user and from the review of the lock copies and of bad input (U1 to U8), the findings from bringing kagen to SG13G2 (K1 to K8), the findings from building the reference (V1 to V17), the findings of the review of the reference's new start-up and mismatch shares (B1 to B3 and B5; B4 comes with the clamp), the findings of the review of the plan's architecture change for the second review's cases (A1 to A4), the findings of the review of the regulator's two-stage amplifier and of its brown-out (C1 to C5), and the findings of the review of the SKY130 input clamp (E1 to E8). Each row gives the failing case, its severity, the fix, and the test or run that covers it, or states that nothing covers it yet.
 
 Findings of the design review
 -----------------------------
@@ -175,6 +175,11 @@ The regulator as first sized on SKY130 drives the pass gate through a second sta
      - low
      - The sizing code budgets the hold as the lesser of the reference's unit current and vin over the hold resistor, and the gate driver with the divider's current. The iq row holds.
      - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic with the clamp in place (0.846 uA at most), and the budget against the dc bench at ff_hot, 3.3 V and no load in sizing/second_source.py.
+   * - C5
+     - vin dipped to 0 V for 5 us behind 100 ohm and back to 3.3 V in 1 us: the driver overpowers the hold; vdd1 peaks at 2.67 V (ss_cold, 5 uA, schematic, scratch run 2026-12-24).
+     - medium
+     - Open.
+     - Not covered.
 
 Findings of the review of the input clamp
 -----------------------------------------

@@ -33,7 +33,7 @@ The whole MIM bank sits on vdd1 (review case A2), so the output pole is dominant
 
 The reference voltage passes a low-pass filter of 10 Mohm and one MIM unit (about 1.8 pF, 9 kHz) before the pair. The reference's own vref carries a part of the input ripple (from -4.5 dB at ss_cold and 1.5 V to -16.6 dB at ff_hot and 3.3 V at 100 kHz, by ``make -C studies/regulator table`` on 2026-12-23), which the loop would pass to vdd1 within its bandwidth.
 
-A subthreshold self-biased current reference biases the amplifier and makes the voltage reference. It has its own page in this manual. Until it runs, the amplifier has no tail current and nothing holds the pass gate to vin, so a hold PMOS ties the pass gate to vin while the reference's current output iref is low. A 100 Mohm resistor pulls iref to vss, and once the reference runs its output current lifts iref to near vin and releases the hold (review case S2).
+A subthreshold self-biased current reference biases the amplifier and makes the voltage reference. It has its own page in this manual. Until it runs, the amplifier has no tail current and nothing holds the pass gate to vin, so a hold PMOS ties the pass gate to vin on a start from 0 V while the reference's current output iref is low (section S2 gives its limit). A 100 Mohm resistor pulls iref to vss, and once the reference runs its output current lifts iref to near vin and releases the hold (review case S2).
 
 The divider is two 4 Mohm res_xhigh_po strips, so vdd2 is half of vdd1 and the divider draws 0.125 uA at tt. vdd1 is decoupled by sixty 50 by 50 um cap_mim_m3_1 units (267.6 pF at the low-capacitance corner) and vdd2 by four 30 by 30 um units. The input clamp is a cell of its own between the clamp port and vss, and shares the reference's vref and nbias (section Input clamp).
 
@@ -833,7 +833,7 @@ The stretch row vdd1_3sigma, the standard deviation of vdd1 over 40 samples at m
 Open items
 ----------
 
-The layout is not drawn, so every row holds only on the schematic, the clamp's among them. The transients (droop, start-up, dropout and the start-up peak) have no benches yet, and the review of the two-stage amplifier found on a scratch copy that start-up and brown-out recovery take hundreds of microseconds at every corner (C1) and that a load step from zero load droops 143 to 203 mV (C2). Both stand in the design review table and in signoff/pending until the benches of the transients cover them.
+The layout is not drawn, so every row holds only on the schematic, the clamp's among them. The transients (droop, start-up, dropout and the start-up peak) have no benches yet, and the review of the two-stage amplifier found on a scratch copy that start-up and brown-out recovery take hundreds of microseconds at every corner (C1) and that a load step from zero load droops 143 to 203 mV on 0 to 4 uA and takes vdd1 to 0.694 V on 0 to 5 uA at ss_cold (C2). Both stand in the design review table and in signoff/pending until the benches of the transients cover them.
 
 Design rules from review
 ------------------------
@@ -848,7 +848,7 @@ The pass-gate pole and the output pole move with load and can both lie below the
 S2. Start-up overvoltage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the reference is up, the amplifier has no tail current and nothing pulls the pass gate to vin. On a fast input step the gate lags vin and the pass device can charge vdd1 above the rating of the ROM, which uses thin-oxide devices. The pass gate is therefore held at vin until the reference and the amplifier are biased.
+Until the reference is up, the amplifier has no tail current and nothing pulls the pass gate to vin. On a fast input step the gate lags vin and the pass device can charge vdd1 above the rating of the ROM, which uses thin-oxide devices. The pass gate is therefore held at vin until the reference and the amplifier are biased. This holds for a start with every node at 0 V. After a brown-out in which a stiff source pulls vin to 0 V for a few microseconds and returns it to 3.3 V in 1 us, the gate driver overpowers the hold and vdd1 rises above 1.8 V, so such an input fails this rule. With no load only the divider then brings vdd1 back, over milliseconds.
 
 A start-up run steps vin from 0 to 3.3 V in 1 us with no load and every node at 0 V, at every corner. It fails when the peak of vdd1 exceeds the thin-oxide rating of the ROM devices. The rating is the kit's nominal supply of those devices, 1.8 V for nfet_01v8 and pfet_01v8 on SKY130 and 1.2 V for sg13_lv_nmos and sg13_lv_pmos on SG13G2. The exact limit is taken from each kit's documentation when the bench is written.
 
