@@ -848,7 +848,7 @@ The pass-gate pole and the output pole move with load and can both lie below the
 S2. Start-up overvoltage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the reference is up, the amplifier has no tail current and nothing pulls the pass gate to vin. On a fast input step the gate lags vin and the pass device can charge vdd1 above the rating of the ROM, which uses thin-oxide devices. The pass gate is therefore held at vin until the reference and the amplifier are biased. This holds for a start with every node at 0 V. After a brown-out in which a stiff source pulls vin to 0 V for a few microseconds and returns it to 3.3 V in 1 us, the gate driver overpowers the hold and vdd1 rises above 1.8 V, so such an input fails this rule. With no load only the divider then brings vdd1 back, over milliseconds.
+Until the reference is up, the amplifier has no tail current and nothing pulls the pass gate to vin. On a fast input step the gate lags vin and the pass device can charge vdd1 above the rating of the ROM, which uses thin-oxide devices. The pass gate is therefore held at vin until the reference and the amplifier are biased. This holds for a start with every node at 0 V. After a brown-out in which a stiff source pulls vin to 0 V for a few microseconds and returns it to 3.3 V in 1 us, the gate driver overpowers the hold and vdd1 rises above 1.8 V, so such an input fails this rule (review case C5). With no load only the divider then brings vdd1 back, over milliseconds.
 
 A start-up run steps vin from 0 to 3.3 V in 1 us with no load and every node at 0 V, at every corner. It fails when the peak of vdd1 exceeds the thin-oxide rating of the ROM devices. The rating is the kit's nominal supply of those devices, 1.8 V for nfet_01v8 and pfet_01v8 on SKY130 and 1.2 V for sg13_lv_nmos and sg13_lv_pmos on SG13G2. The exact limit is taken from each kit's documentation when the bench is written.
 
