@@ -176,10 +176,10 @@ The regulator as first sized on SKY130 drives the pass gate through a second sta
      - The sizing code budgets the hold as the lesser of the reference's unit current and vin over the hold resistor, and the gate driver with the divider's current. The iq row holds.
      - The iq row at every corner in the ``signoff run signoff/ldo_sky130.toml`` of 2026-12-23 on the schematic with the clamp in place (0.846 uA at most), and the budget against the dc bench at ff_hot, 3.3 V and no load in sizing/second_source.py.
    * - C5
-     - vin dipped to 0 V for 5 us behind 100 ohm and back to 3.3 V in 1 us: the driver overpowers the hold; vdd1 peaks at 2.67 V (ss_cold, 5 uA, schematic, scratch run 2026-12-24).
+     - vin 0 V for 5 us behind 100 ohm, back to 3.3 V in 1 us: driver overpowers hold; vdd1 peaks 2.67 V (200 kohm), 1.85 V unloaded, settling 1.75 ms (ss_cold, scratch run 2026-12-24).
      - medium
      - Open.
-     - Not covered.
+     - None.
 
 Findings of the review of the input clamp
 -----------------------------------------
